@@ -1,0 +1,62 @@
+# javboost: build the logic netlist, run a bench, run the tests.
+#   make logic                  jb_ctrl.sv -> Yosys -> build/logic/jb_ctrl.spice
+#   make main                   the regulate bench at tt; prints its figures, writes build/main/vout.png
+#   make bench B=ramp C=tt      one whole-IP bench at one corner (signoff sim)
+#   make block D=pump C=ss      one block bench (benches/blocks/D.sp) at one corner
+#   make blocks                 every block bench at tt, ss and ff, log in build/blocks/results.txt
+#   make test                   the project's tests (pytest)
+#   make signoff                the whole sign-off run (what CI runs)
+PYTHON ?= python3
+CFG    := signoff/javboost.toml
+B ?= regulate
+C ?= tt
+
+LOGIC := build/logic/jb_ctrl.spice build/logic/bench_cells.spice
+
+.PHONY: logic main bench block blocks test signoff clean pydeps
+
+# the Python packages the project imports (PyPI)
+pydeps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check pytest matplotlib
+
+logic: $(LOGIC)
+
+build/logic/jb_ctrl.json: logic/jb_ctrl.sv logic/synth.tcl
+	mkdir -p build/logic
+	TMPDIR=/tmp yosys -q -l build/logic/yosys.log -c logic/synth.tcl
+
+build/logic/jb_ctrl.spice: build/logic/jb_ctrl.json tools/sv2spice.py
+	$(PYTHON) tools/sv2spice.py $< jb_ctrl "VDD VSS CLK EN CMP GCLK DIS CEN" $@
+
+build/logic/bench_cells.spice: tools/sv2spice.py
+	mkdir -p build/logic
+	$(PYTHON) tools/sv2spice.py --cells "sky130_fd_sc_hd__buf_2" $@
+
+main: logic pydeps
+	signoff sim $(CFG) regulate --corner tt
+	mkdir -p build/main
+	$(PYTHON) tools/plot.py vout build/signoff/javboost.sim.regulate/spec/regulate/tt/regulate.raw build/main/vout.png
+
+bench: logic
+	signoff sim $(CFG) $(B) --corner $(C)
+
+block: logic
+	tools/blockrun benches/blocks/$(D).sp $(C)
+
+blocks: logic
+	mkdir -p build/blocks
+	: > build/blocks/results.txt
+	for d in benches/blocks/*.sp; do for c in tt ss ff; do \
+	  echo "== $$d $$c" >> build/blocks/results.txt; \
+	  tools/blockrun $$d $$c >> build/blocks/results.txt 2>&1 || echo "FAILED $$d $$c" >> build/blocks/results.txt; \
+	done; done
+	cat build/blocks/results.txt
+
+test: pydeps
+	$(PYTHON) -m pytest -q tests
+
+signoff: logic
+	signoff run $(CFG)
+
+clean:
+	rm -rf build

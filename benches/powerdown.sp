@@ -1,0 +1,13 @@
+javboost powerdown: EN low, clock running; supply current over the last 0.5 us (20 whole clock periods)
+.param iload=10u
+.include $ROOT/circuit/javboost.sp
+.include $ROOT/benches/fixture.inc
+ven ENR 0 0
+.save v(vout) v(en) i(vdd) v(tm)
+.control
+set num_threads=1
+set filetype=binary
+tran 100p 1.005u
+write powerdown.raw
+.endc
+.end
