@@ -26,8 +26,9 @@ Definitions (architecture.md, "Benches and figures"):
 import math
 import os
 import re
-import struct
 import sys
+
+import numpy as np
 
 VCROSS = 6.3        # V, the specification's crossing level
 VLOW = 0.5          # V, disable: output below this
@@ -87,36 +88,32 @@ def read_raw(path):
     nvar = len(names)
     if nvar == 0 or npts == 0:
         raise RawError(f"{path}: no data")
-    cols = [[] for _ in range(nvar)]
     if kind == "binary":
         need = npts * nvar * 8
         if len(data) - pos < need:
             raise RawError(f"{path}: truncated: {len(data) - pos} of {need} data bytes")
-        vals = struct.unpack_from(f"<{npts * nvar}d", data, pos)
-        for i in range(nvar):
-            cols[i] = list(vals[i::nvar])
+        block = np.frombuffer(data, dtype="<f8", count=npts * nvar, offset=pos).reshape(npts, nvar)
+        cols = [block[:, i].copy() for i in range(nvar)]
     else:
         toks = data[pos:].decode("latin-1").split()
         # each point: index, then nvar values
         if len(toks) < npts * (nvar + 1):
             raise RawError(f"{path}: truncated: {len(toks)} of {npts * (nvar + 1)} values")
         try:
-            for p in range(npts):
-                base = p * (nvar + 1)
-                if int(toks[base]) != p:
-                    raise RawError(f"{path}: point {p} is numbered {toks[base]}")
-                for i in range(nvar):
-                    cols[i].append(float(toks[base + 1 + i]))
+            table = np.array(toks[: npts * (nvar + 1)], dtype=float).reshape(npts, nvar + 1)
         except ValueError as e:
             raise RawError(f"{path}: unreadable value: {e}")
+        if not np.array_equal(table[:, 0], np.arange(npts)):
+            raise RawError(f"{path}: points are not numbered 0..{npts - 1}")
+        cols = [table[:, i + 1].copy() for i in range(nvar)]
     out = dict(zip(names, cols))
     for name, col in out.items():
-        if any(math.isnan(x) or math.isinf(x) for x in col):
+        if not np.all(np.isfinite(col)):
             raise RawError(f"{path}: {name} holds nan or inf")
     t = out.get("time")
     if t is None:
         raise RawError(f"{path}: no time vector")
-    if any(b < a for a, b in zip(t, t[1:])):
+    if np.any(np.diff(t) < 0):
         raise RawError(f"{path}: time runs backwards")
     return out
 
@@ -388,10 +385,10 @@ def flatten(subckts, lines, prefix="", nets=None, out=None):
 
 def node_v(raw, node, npts):
     if node in ("0", "gnd"):
-        return [0.0] * npts
+        return np.zeros(npts)
     if node not in raw:
         raise RawError(f"node {node} is not in the raw file")
-    return raw[node]
+    return np.asarray(raw[node])
 
 
 def stress(raw, devices):
@@ -402,27 +399,24 @@ def stress(raw, devices):
     for kind, path, nodes in devices:
         v = [node_v(raw, n, npts) for n in nodes]
         if kind == "mim":
-            r = max(abs(a - b) for a, b in zip(*v)) / VMIM_MAX
-            worst = max(worst, (r, f"{path} plates"))
+            worst = max(worst, (float(np.max(np.abs(v[0] - v[1]))) / VMIM_MAX, f"{path} plates"))
             continue
         if kind == "dio":   # anode, cathode: forward when a > c
-            f = max(a - c for a, c in zip(*v))
-            fwd = max(fwd, (f, path))
+            fwd = max(fwd, (float(np.max(v[0] - v[1])), path))
             continue
         d, g, s, b = v
         sign = 1.0 if kind == "n5" else -1.0
-        for i in range(npts):
-            lo = min(d[i], s[i]) if sign > 0 else max(d[i], s[i])
-            hi = max(d[i], s[i]) if sign > 0 else min(d[i], s[i])
-            cand = [
-                (abs(g[i] - d[i]) / VGS_MAX, f"{path} Vgd"),
-                (abs(g[i] - s[i]) / VGS_MAX, f"{path} Vgs"),
-                (abs(d[i] - s[i]) / VDS_MAX, f"{path} Vds"),
-                (sign * (lo - b[i]) / VBS_MAX, f"{path} Vsb"),
-                (sign * (hi - b[i]) / VDS_MAX, f"{path} Vdb"),
-            ]
-            worst = max([worst] + cand)
-            fwd = max(fwd, (sign * (b[i] - lo), f"{path} body"))
+        lo = np.minimum(d, s) if sign > 0 else np.maximum(d, s)
+        hi = np.maximum(d, s) if sign > 0 else np.minimum(d, s)
+        cand = [
+            (float(np.max(np.abs(g - d))) / VGS_MAX, f"{path} Vgd"),
+            (float(np.max(np.abs(g - s))) / VGS_MAX, f"{path} Vgs"),
+            (float(np.max(np.abs(d - s))) / VDS_MAX, f"{path} Vds"),
+            (float(np.max(sign * (lo - b))) / VBS_MAX, f"{path} Vsb"),
+            (float(np.max(sign * (hi - b))) / VDS_MAX, f"{path} Vdb"),
+        ]
+        worst = max([worst] + cand)
+        fwd = max(fwd, (float(np.max(sign * (b - lo))), f"{path} body"))
     total = max(worst, (fwd[0] / VFWD_MAX, f"{fwd[1]} forward"))
     return {"rating_ratio": total[0], "device_ratio": worst[0], "well_fwd_v": fwd[0]}, total[1]
 

@@ -6,7 +6,7 @@
 //          jb_clkgen when the comparator trips mid-cycle.
 //   DIS  = !EN: discharge VOUT while disabled (jb_output's level shifter).
 //   CEN  =  EN: the comparator runs only while enabled.
-// Synthesised by Yosys onto sky130_fd_sc_hd (logic/synth.ys); simulated in the
+// Synthesised by Yosys onto sky130_fd_sc_hd (logic/synth.tcl); simulated in the
 // benches as the kit's transistor netlists (tools/sv2spice.py).
 module jb_ctrl (
     input  logic CLK,   // 40 MHz from the bench, VDD logic
