@@ -13,7 +13,7 @@ C ?= tt
 
 LOGIC := build/logic/jb_ctrl.spice build/logic/bench_cells.spice
 
-.PHONY: logic main bench block blocks test signoff clean pydeps
+.PHONY: logic main bench block blocks test signoff clean pydeps plots
 
 # the Python packages the project imports (PyPI)
 pydeps:
@@ -35,7 +35,7 @@ build/logic/bench_cells.spice: tools/sv2spice.py
 main: logic pydeps
 	signoff sim $(CFG) regulate --corner tt
 	mkdir -p build/main
-	$(PYTHON) tools/plot.py vout build/signoff/javboost.sim.regulate/spec/regulate/tt/regulate.raw build/main/vout.png
+	$(PYTHON) tools/plot.py vout build/main/vout.png "regulate bench, tt, schematic" build/signoff/javboost.sim.regulate/spec/regulate/tt/regulate.raw
 
 bench: logic
 	signoff sim $(CFG) $(B) --corner $(C)
@@ -51,6 +51,18 @@ blocks: logic
 	  tools/blockrun $$d $$c >> build/blocks/results.txt 2>&1 || echo "FAILED $$d $$c" >> build/blocks/results.txt; \
 	done; done
 	cat build/blocks/results.txt
+
+# docs/plots/: the datasheet's curves, from the regulate bench at each corner
+# and the disable bench at tt (each run made here by signoff sim)
+plots: logic pydeps
+	for c in tt ss ff; do signoff sim $(CFG) regulate --corner $$c && \
+	  cp build/signoff/javboost.sim.regulate/spec/regulate/$$c/regulate.raw build/main_reg_$$c.raw || exit 1; done
+	signoff sim $(CFG) disable --corner tt
+	mkdir -p docs/plots
+	$(PYTHON) tools/plot.py vout docs/plots/regulate.png "regulate bench (ramp, then 2 us at 10 uA), schematic" \
+	  build/main_reg_tt.raw:tt build/main_reg_ss.raw:ss build/main_reg_ff.raw:ff
+	$(PYTHON) tools/plot.py vout docs/plots/disable.png "disable bench, tt, schematic" \
+	  build/signoff/javboost.sim.disable/spec/disable/tt/disable.raw
 
 test: pydeps
 	$(PYTHON) -m pytest -q tests

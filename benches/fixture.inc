@@ -27,6 +27,11 @@ vsink VOUT SNK 0
 bsink SNK 0 i = {iload} * tanh(v(SNK) / 0.1)
 * the device under test
 xdut VDD 0 CLK EN VREF IBIAS VOUT javboost
+* operating-point guide for the nodes held only by res_xhigh_po: the kit's
+* voltage-dependent resistor body admits a false solution of ~1e14 V at a
+* series-MIM midpoint (seen at ss 125 C, load20 deck); every node starts from
+* 0 V with EN low, so the guide is 0 V (a nodeset, not a forced value)
+.nodeset v(xdut.xpump.m4)=0 v(xdut.xpump.m5)=0 v(xdut.xpump.m6)=0 v(xdut.xdiv.mid)=0 v(xdut.fb)=0
 * bench timer: FLAG latches when VOUT first reaches 6.3 V; TM then counts
 * microseconds since that crossing (1 V/us). Decks time EN and the end of the
 * run from it, since the crossing time is not known before the run.

@@ -65,17 +65,21 @@ XMS1 VIN G1 N1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * on only after N(k-1) has fallen by Vt, see MS above)
 XMN1 G1 N1 VIN PW1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP1 G1 N1 N2 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* start-up diode: conducts only while N(k-1) > Nk + Vt (all nodes at 0 V)
-XMD1 VIN VIN N1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* start-up diode: conducts only while N(k-1) > Nk + Vt (all nodes at 0 V).
+* W=4 (was 1): the CTS pairs give no gate drive until N(k+1)-Nk > |Vtp|,
+* so the first ~0.5 us run on these diodes; ss ramp 2.39 -> 2.19 us
+* together with 3.6 pF stages (benches/blocks/pump_ramp.sp)
+XMD1 VIN VIN N1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * p-well selector to min(VIN, N1): cross-coupled minimum devices
 XMWA1 VIN N1 PW1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB1 N1 VIN PW1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * n-well/deep n-well selector to max(VIN, N2)
 XMWC1 VIN N2 NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWD1 N2 VIN NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* pump capacitor 3.3 pF: (40.5+0.15)^2 um^2 * 2 fF/um^2, max ~3.9 V across
-XC1 N1 CKA sky130_fd_pr__cap_mim_m3_1 w=40.5 l=40.5
-CBP1 CKA VSS 27f $ MIM bottom plate (metal3, 1650 um^2, 162 um edge) to substrate
+* pump capacitor 3.6 pF (top of the 3.0-3.6 pF budget: the ss ramp needs it):
+* (42.3+0.15)^2 um^2 * 2 fF/um^2, max ~4.0 V across
+XC1 N1 CKA sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
+CBP1 CKA VSS 29f $ MIM bottom plate (metal3, 1800 um^2, 170 um edge) to substrate
 CWN1 N1 VSS 10f $ wire est.
 CWG1 G1 VSS 3f $ wire est.
 
@@ -83,13 +87,13 @@ CWG1 G1 VSS 3f $ wire est.
 XMS2 N1 G2 N2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 G2 N2 N1 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 G2 N2 N3 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD2 N1 N1 N2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD2 N1 N1 N2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA2 N1 N2 PW2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB2 N2 N1 PW2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWC2 N1 N3 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWD2 N3 N1 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC2 N2 CKB sky130_fd_pr__cap_mim_m3_1 w=40.5 l=40.5
-CBP2 CKB VSS 27f $ MIM bottom plate to substrate
+XC2 N2 CKB sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
+CBP2 CKB VSS 29f $ MIM bottom plate to substrate
 CWN2 N2 VSS 10f $ wire est.
 CWG2 G2 VSS 3f $ wire est.
 
@@ -97,14 +101,14 @@ CWG2 G2 VSS 3f $ wire est.
 XMS3 N2 G3 N3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 G3 N3 N2 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3 G3 N3 N4 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD3 N2 N2 N3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD3 N2 N2 N3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA3 N2 N3 PW3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB3 N3 N2 PW3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWC3 N2 N4 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWD3 N4 N2 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * C3 sees at most ~4.7 V (ff, regulating): one MIM
-XC3 N3 CKA sky130_fd_pr__cap_mim_m3_1 w=40.5 l=40.5
-CBP3 CKA VSS 27f $ MIM bottom plate to substrate
+XC3 N3 CKA sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
+CBP3 CKA VSS 29f $ MIM bottom plate to substrate
 CWN3 N3 VSS 10f $ wire est.
 CWG3 G3 VSS 3f $ wire est.
 
@@ -112,20 +116,20 @@ CWG3 G3 VSS 3f $ wire est.
 XMS4 N3 G4 N4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4 G4 N4 N3 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP4 G4 N4 N5 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD4 N3 N3 N4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD4 N3 N3 N4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA4 N3 N4 PW4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB4 N4 N3 PW4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWC4 N3 N5 NW4 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWD4 N5 N3 NW4 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* C4 sees up to ~5.2 V: two stacked MIMs of 6.6 pF (m3_1 under m3_2, same
+* C4 sees up to ~5.2 V: two stacked MIMs of 7.2 pF (m3_1 under m3_2, same
 * footprint), midpoint M4 on metal4; each sees half
-XC4A M4 CKB sky130_fd_pr__cap_mim_m3_1 w=57.3 l=57.3
-XC4B N4 M4 sky130_fd_pr__cap_mim_m3_2 w=57.3 l=57.3
+XC4A M4 CKB sky130_fd_pr__cap_mim_m3_1 w=59.8 l=59.8
+XC4B N4 M4 sky130_fd_pr__cap_mim_m3_2 w=59.8 l=59.8
 * midpoint hold: 10 MOhm to each plate (1356 um of 0.35 um xhigh_po);
 * R*C ~ 130 us >> ramp, so the split is capacitive and equal; DC cost ~0.3 uA
 XR4A M4 CKB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 XR4B N4 M4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-CBP4 CKB VSS 50f $ MIM bottom plate (metal3, 3300 um^2, 230 um edge) to substrate
+CBP4 CKB VSS 54f $ MIM bottom plate (metal3, 3600 um^2, 240 um edge) to substrate
 CWN4 N4 VSS 10f $ wire est.
 CWG4 G4 VSS 3f $ wire est.
 
@@ -133,16 +137,16 @@ CWG4 G4 VSS 3f $ wire est.
 XMS5 N4 G5 N5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN5 G5 N5 N4 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP5 G5 N5 N6 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD5 N4 N4 N5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMD5 N4 N4 N5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA5 N4 N5 PW5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB5 N5 N4 PW5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWC5 N4 N6 NW5 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWD5 N6 N4 NW5 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XC5A M5 CKA sky130_fd_pr__cap_mim_m3_1 w=57.3 l=57.3
-XC5B N5 M5 sky130_fd_pr__cap_mim_m3_2 w=57.3 l=57.3
+XC5A M5 CKA sky130_fd_pr__cap_mim_m3_1 w=59.8 l=59.8
+XC5B N5 M5 sky130_fd_pr__cap_mim_m3_2 w=59.8 l=59.8
 XR5A M5 CKA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 XR5B N5 M5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-CBP5 CKA VSS 50f $ MIM bottom plate to substrate
+CBP5 CKA VSS 54f $ MIM bottom plate to substrate
 CWN5 N5 VSS 10f $ wire est.
 CWG5 G5 VSS 3f $ wire est.
 

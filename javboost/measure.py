@@ -21,7 +21,11 @@ Definitions (architecture.md, "Benches and figures"):
             (whole skip cycles in regulation, whole clock periods otherwise);
   efficiency  mean(VOUT * I_load) / mean(VDD * I_DD) over that span;
   stress    the worst share of rating over every g5v0d10v5 device and MIM in
-            the netlist, and the worst forward bias of any well junction.
+            the netlist (gate to source 5.5 V, the source being the lower
+            terminal of an NMOS and the higher of a PMOS; gate to drain and
+            drain to source 10.5 V; source to body 0 to -5.5 V; MIM plates
+            5.0 V), and the worst forward bias of any well junction, which
+            counts against its 0.3 V limit in rating_ratio too.
 """
 import math
 import os
@@ -408,9 +412,12 @@ def stress(raw, devices):
         sign = 1.0 if kind == "n5" else -1.0
         lo = np.minimum(d, s) if sign > 0 else np.maximum(d, s)
         hi = np.maximum(d, s) if sign > 0 else np.minimum(d, s)
+        # the source is the lower terminal of an NMOS, the higher of a PMOS:
+        # the gate may sit up to 5.5 V from it; from the other (drain) side,
+        # the drain-extended device's 10.5 V
         cand = [
-            (float(np.max(np.abs(g - d))) / VGS_MAX, f"{path} Vgd"),
-            (float(np.max(np.abs(g - s))) / VGS_MAX, f"{path} Vgs"),
+            (float(np.max(np.abs(g - lo))) / VGS_MAX, f"{path} Vgs"),
+            (float(np.max(np.abs(g - hi))) / VDS_MAX, f"{path} Vgd"),
             (float(np.max(np.abs(d - s))) / VDS_MAX, f"{path} Vds"),
             (float(np.max(sign * (lo - b))) / VBS_MAX, f"{path} Vsb"),
             (float(np.max(sign * (hi - b))) / VDS_MAX, f"{path} Vdb"),

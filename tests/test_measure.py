@@ -181,6 +181,33 @@ def test_stress_worst_in_either_order(tmp_path):
     assert b == pytest.approx(0.8, abs=1e-6)
 
 
+ONE_NFET = """* one switch
+xm1 d g s 0 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5
+"""
+
+
+def one_nfet(tmp_path, vd, vg, vs):
+    net = tmp_path / "run.sp"
+    net.write_text(ONE_NFET)
+    raw = tmp_path / "stress.raw"
+    write_raw(raw, {"time": [0.0, 1e-9], "d": [0.0, vd], "g": [0.0, vg], "s": [0.0, vs]})
+    return m.fig_stress(m.read_raw(raw), VDD, [str(net)])["rating_ratio"]
+
+
+def test_stress_gate_to_drain_is_drain_rated(tmp_path):
+    # gate 0 V, drain 6.6 V, source 0 V (a discharge switch that is off):
+    # 6.6 of the drain's 10.5 V, not 6.6 of the gate's 5.5 V
+    assert one_nfet(tmp_path, 6.6, 0.0, 0.0) == pytest.approx(6.6 / 10.5, abs=1e-6)
+    # the same terminals swapped: the lower terminal is the source
+    assert one_nfet(tmp_path, 0.0, 0.0, 6.6) == pytest.approx(6.6 / 10.5, abs=1e-6)
+
+
+def test_stress_gate_below_both_terminals(tmp_path):
+    # gate 0 V under a switch whose terminals both sit at 6.05 V: 6.05 V gate
+    # to source, 1.1 of 5.5 V; body at 0 V: 6.05 V of source-body, 1.1 too
+    assert one_nfet(tmp_path, 6.05, 0.0, 6.05) == pytest.approx(6.05 / 5.5, abs=1e-6)
+
+
 def test_stress_junction_diode_forward(tmp_path):
     # the diode dj1 (anode n2, cathode n4): n2 held 0.2 V above n4
     net = tmp_path / "run.sp"

@@ -1,7 +1,12 @@
 #!/usr/bin/env python3
-"""Small PNG plots of a bench's raw file, for the README and the datasheet.
+"""Small PNG plots of bench raw files, for the README and the datasheet.
 
-    tools/plot.py vout RAW OUT.png [TITLE]     VOUT (and EN) against time
+    tools/plot.py vout OUT.png TITLE RAW[:LABEL] [RAW[:LABEL] ...]
+
+VOUT against time for each raw file (EN too, when only one is given), with
+the specification's 6.3 V and 6.7 V lines. The PNGs in docs/plots/ are made
+by this script (`make plots`); each plot's title names its bench, corners and
+netlist.
 """
 import os
 import sys
@@ -14,13 +19,15 @@ sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from javboost.measure import read_raw, vec  # noqa: E402
 
 
-def plot_vout(raw_path, out, title):
-    raw = read_raw(raw_path)
-    t = [x * 1e6 for x in raw["time"]]
+def plot_vout(out, title, sources):
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
-    ax.plot(t, vec(raw, "vout"), lw=0.8, label="VOUT")
-    if "en" in raw:
-        ax.plot(t, vec(raw, "en"), lw=0.8, label="EN")
+    for src in sources:
+        path, _, label = src.partition(":")
+        raw = read_raw(path)
+        t = raw["time"] * 1e6
+        ax.plot(t, vec(raw, "vout"), lw=0.8, label=f"VOUT {label}".strip())
+        if len(sources) == 1 and "en" in raw:
+            ax.plot(t, vec(raw, "en"), lw=0.8, label="EN")
     ax.axhline(6.3, color="grey", lw=0.5, ls="--")
     ax.axhline(6.7, color="grey", lw=0.5, ls="--")
     ax.set_xlabel("time (us)")
@@ -34,6 +41,6 @@ def plot_vout(raw_path, out, title):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 4 or sys.argv[1] != "vout":
+    if len(sys.argv) < 5 or sys.argv[1] != "vout":
         sys.exit(__doc__)
-    plot_vout(sys.argv[2], sys.argv[3], sys.argv[4] if len(sys.argv) > 4 else os.path.basename(sys.argv[2]))
+    plot_vout(sys.argv[2], sys.argv[3], sys.argv[4:])

@@ -1,32 +1,35 @@
-* pump_ramp: jb_pump from 0 V, EN rising at 100 ns, into the output diode, 20 pF and 11 uA
+* pump_ramp: jb_pump from 0 V, EN rising at 100 ns, clocked by jb_clkgen, into jb_output, 20 pF and 11 uA
 * Figures: t_cross_us (VOUT first at 6.3 V, from EN), vout_final (at 3.1 us, no
-* regulation in this bench), well_fwd_v (worst forward bias of any well or
-* diffusion junction of the core, whole run), and the worst |Vgs|, |Vds|, |Vbs|
-* of the 5 V devices and the worst MIM voltage up to VOUT = 6.7 V (the top of
-* the regulation window: past it this bench, having no regulation loop, is no
-* longer a mode the IP runs in).
+* regulation in this bench), per switch k its reverse charge as a share of its
+* forward charge over the last four cycles (rev_pct_k) and its smallest gate
+* drive while it transfers there (vgs_msk: gate less the lower of its nodes,
+* 4 ns into its transfer phase), well_fwd_v (worst forward bias of any well or
+* diffusion junction of the core, whole run), and the worst |Vgs|, |Vds|,
+* |Vbs| of the 5 V devices and the worst MIM voltage up to VOUT = 6.7 V (the
+* top of the regulation window; past it this bench, with no regulation loop,
+* is no longer a mode the IP runs in).
 
 VDD vdd 0 {vdd}
-* EN from the logic through a gate's output resistance
+* EN and GCLK from the logic through a gate's output resistance; jb_ctrl
+* starts GCLK with the first CLK edge after EN (10 ns later here)
 Ven eni 0 PWL(0 0 100n 0 100.5n {vdd})
 Ren eni en 200
-* CKA/CKB as jb_clkgen gives them: 40 MHz, 0.5 ns edges, 0.5 ns dead time,
-* both held at 0 while EN is low; first edge (CKA rising) 10 ns after EN,
-* through jb_ctrl's gate and jb_clkgen; driver output resistance 75 ohm
-Vcka ckai 0 PULSE(0 {vdd} 110n 0.5n 0.5n 11n 25n)
-Vckb ckbi 0 PULSE(0 {vdd} 122.5n 0.5n 0.5n 11n 25n)
-Rcka ckai cka 75
-Rckb ckbi ckb 75
+Vdis disi 0 PWL(0 {vdd} 100n {vdd} 100.5n 0)
+Rdis disi dis 200
+Vgck gcki 0 PULSE(0 {vdd} 110n 0.2n 0.2n 12.3n 25n)
+Rgck gcki gclk 200
+XCK vdd 0 gclk en cka ckb jb_clkgen
+CWA cka 0 50f $ clock line along the row (javboost.sp's estimate)
+CWB ckb 0 50f
 
 XP vdd 0 en cka ckb n5 pw1 pw2 pw3 pw4 pw5 nw1 nw2 nw3 nw4 nw5 pw6 jb_pump
+XO vdd 0 n5 vout dis pwo jb_output
+CWN5 n5 0 10f $ wire N5 to the output diode (javboost.sp's estimate)
 
 * the kit's p-well/deep n-well and deep n-well/substrate junctions, as
 * circuit/javboost.sp holds them (jb_pw2dn, jb_ps2dn: the kit's pw2dn/ps2dn
 * without the ~1e-11 ohm rs that stalls ngspice), at jb_pump.sp's and
-* jb_output.sp's drawn-area estimates.
-* Instances left out for now: with them ngspice stalls at the first CKA edge
-* (110.96 ns at ss, step collapses): the well selectors' dead band lets a
-* p-well/deep n-well junction forward at start-up. Put back once fixed.
+* jb_output.sp's drawn-area estimates
 .model jb_pw2dn d level=3 tlevc=1 area=1e12
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
@@ -41,40 +44,36 @@ XP vdd 0 en cka ckb n5 pw1 pw2 pw3 pw4 pw5 nw1 nw2 nw3 nw4 nw5 pw6 jb_pump
 + js=6.1049e-017 jsw=8.1115e-016 n=1.0791
 + ik={2.08e-009/1e-12} bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106
 + trs=0 eg=1.17 xti=1.0 tref=30 tcv=0 gap1=0.000473 gap2=1110
-*dpw1 pw1 nw1 jb_pw2dn area=110 pj=44
-*dpw2 pw2 nw2 jb_pw2dn area=110 pj=44
-*dpw3 pw3 nw3 jb_pw2dn area=110 pj=44
-*dpw4 pw4 nw4 jb_pw2dn area=110 pj=44
-*dpw5 pw5 nw5 jb_pw2dn area=110 pj=44
-*dpw6 pw6 nw5 jb_pw2dn area=30 pj=22
-*dpwo pwo vout jb_pw2dn area=200 pj=60
-*ddn1 0 nw1 jb_ps2dn area=300 pj=70
-*ddn2 0 nw2 jb_ps2dn area=300 pj=70
-*ddn3 0 nw3 jb_ps2dn area=300 pj=70
-*ddn4 0 nw4 jb_ps2dn area=300 pj=70
-*ddn5 0 nw5 jb_ps2dn area=340 pj=80
-*ddno 0 vout jb_ps2dn area=500 pj=90
+dpw1 pw1 nw1 jb_pw2dn area=110 pj=44
+dpw2 pw2 nw2 jb_pw2dn area=110 pj=44
+dpw3 pw3 nw3 jb_pw2dn area=110 pj=44
+dpw4 pw4 nw4 jb_pw2dn area=110 pj=44
+dpw5 pw5 nw5 jb_pw2dn area=110 pj=44
+dpw6 pw6 nw5 jb_pw2dn area=30 pj=22
+dpwo pwo vout jb_pw2dn area=200 pj=60
+ddn1 0 nw1 jb_ps2dn area=300 pj=70
+ddn2 0 nw2 jb_ps2dn area=300 pj=70
+ddn3 0 nw3 jb_ps2dn area=300 pj=70
+ddn4 0 nw4 jb_ps2dn area=300 pj=70
+ddn5 0 nw5 jb_ps2dn area=340 pj=80
+ddno 0 vout jb_ps2dn area=500 pj=90
 
-* next stage, as jb_output.sp draws it: diode-connected 40/0.5 g5v0d10v5 N5 -> VOUT
-* in its own p-well PWO switched to min(N5, VOUT), with PWO's 76 fF MIM to N5
-XDO n5 n5 vout pwo sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XWO1 n5 vout pwo pwo sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XWO2 vout n5 pwo pwo sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XCPW pwo n5 sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-CWN5 n5 0 10f $ wire N5 to the output diode (javboost.sp's estimate)
 * load: 20 pF and 10 uA + the 1 uA divider, a sink that follows VOUT to 0 V
 CL vout 0 20p
 BL vout 0 I = 11u*tanh(max(v(vout),0)/0.1)
 
-.save v(vout) v(cka) v(ckb) v(vdd) v(n5) v(pw1) v(pw2) v(pw3) v(pw4) v(pw5) v(pw6)
-.save v(nw1) v(nw2) v(nw3) v(nw4) v(nw5) v(xp.vin) v(xp.n1) v(xp.n2) v(xp.n3) v(xp.n4) v(xp.n6)
-.save v(xp.g1) v(xp.g2) v(xp.g3) v(xp.g4) v(xp.g5) v(xp.m4) v(xp.m5) v(xp.m6)
+.save v(vout) v(vdd) v(cka) v(ckb) v(n5) v(pwo)
+.save v(pw1) v(pw2) v(pw3) v(pw4) v(pw5) v(pw6) v(nw1) v(nw2) v(nw3) v(nw4) v(nw5)
+.save v(xp.vin) v(xp.n1) v(xp.n2) v(xp.n3) v(xp.n4) v(xp.n6) v(xp.m4) v(xp.m5) v(xp.m6)
+.save v(xp.g1) v(xp.g2) v(xp.g3) v(xp.g4) v(xp.g5)
+.save @m.xp.xms1.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xp.xms2.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xp.xms3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xp.xms4.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xp.xms5.msky130_fd_pr__nfet_g5v0d10v5[id]
 .option interp
 .tran 20p 3.1u
 
 .control
 set num_threads=1
 run
+write pump_ramp.raw
 meas tran tx when v(vout)=6.3 rise=1
 if tx > 0
   let t_cross_us = (tx - 100n)/1u
@@ -89,104 +88,171 @@ else
   let tend = 3.1u
 end
 let win = time le tend
-let nb = 1 - win
-
-* ---- well forward bias: p-well over its n+, p+ over its n-well, p-well over
-* deep n-well, substrate over deep n-well and over the disable switches' drains
+* ---- per switch, over the last four cycles (2.9-3.0 us): forward and
+* reverse charge (the model's id is the channel current's magnitude; it
+* flows from the higher node to the lower), and gate drive
+* in the second half of its transfer phase (CKA high for k even, CKB high
+* for k odd, clock above 0.9*VDD and 6 ns into the half period)
+let last = (time ge 2.9u) * (time lt 3.0u)
+let ph = (time - 110n)/25n - floor((time - 110n)/25n)
+let hia = last * (v(cka) gt 0.9*v(vdd)) * (ph gt 0.24) * (ph lt 0.48)
+let hib = last * (v(ckb) gt 0.9*v(vdd)) * (ph gt 0.74) * (ph lt 0.98)
+let id1 = @m.xp.xms1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let qf1 = mean(last*id1*(v(xp.vin) gt v(xp.n1)))
+let qr1 = mean(last*id1*(v(xp.n1) gt v(xp.vin)))
+let rev_pct_1 = 100*qr1/(qf1 + 1e-30)
+let vg1 = v(xp.g1) - (v(xp.vin) + v(xp.n1) - abs(v(xp.vin) - v(xp.n1)))/2
+let vgs_ms1 = vecmin(vg1*hib + 99*(1 - hib))
+let id2 = @m.xp.xms2.msky130_fd_pr__nfet_g5v0d10v5[id]
+let qf2 = mean(last*id2*(v(xp.n1) gt v(xp.n2)))
+let qr2 = mean(last*id2*(v(xp.n2) gt v(xp.n1)))
+let rev_pct_2 = 100*qr2/(qf2 + 1e-30)
+let vg2 = v(xp.g2) - (v(xp.n1) + v(xp.n2) - abs(v(xp.n1) - v(xp.n2)))/2
+let vgs_ms2 = vecmin(vg2*hia + 99*(1 - hia))
+let id3 = @m.xp.xms3.msky130_fd_pr__nfet_g5v0d10v5[id]
+let qf3 = mean(last*id3*(v(xp.n2) gt v(xp.n3)))
+let qr3 = mean(last*id3*(v(xp.n3) gt v(xp.n2)))
+let rev_pct_3 = 100*qr3/(qf3 + 1e-30)
+let vg3 = v(xp.g3) - (v(xp.n2) + v(xp.n3) - abs(v(xp.n2) - v(xp.n3)))/2
+let vgs_ms3 = vecmin(vg3*hib + 99*(1 - hib))
+let id4 = @m.xp.xms4.msky130_fd_pr__nfet_g5v0d10v5[id]
+let qf4 = mean(last*id4*(v(xp.n3) gt v(xp.n4)))
+let qr4 = mean(last*id4*(v(xp.n4) gt v(xp.n3)))
+let rev_pct_4 = 100*qr4/(qf4 + 1e-30)
+let vg4 = v(xp.g4) - (v(xp.n3) + v(xp.n4) - abs(v(xp.n3) - v(xp.n4)))/2
+let vgs_ms4 = vecmin(vg4*hia + 99*(1 - hia))
+let id5 = @m.xp.xms5.msky130_fd_pr__nfet_g5v0d10v5[id]
+let qf5 = mean(last*id5*(v(xp.n4) gt v(n5)))
+let qr5 = mean(last*id5*(v(n5) gt v(xp.n4)))
+let rev_pct_5 = 100*qr5/(qf5 + 1e-30)
+let vg5 = v(xp.g5) - (v(xp.n4) + v(n5) - abs(v(xp.n4) - v(n5)))/2
+let vgs_ms5 = vecmin(vg5*hib + 99*(1 - hib))
+* ---- well forward bias, whole run: p-well over its n+ (nodes, gate node),
+* p+ over its n-well, p-well over deep n-well, substrate under deep n-well,
+* p-wells and n+ on the substrate
 let fw = -100 + 0*time
-foreach e v(pw1)-v(xp.vin) v(pw1)-v(xp.n1) v(pw1)-v(xp.g1) v(xp.vin)-v(nw1) v(xp.n2)-v(nw1) v(xp.g1)-v(nw1) v(pw1)-v(nw1) -v(nw1)
+foreach e v(pw1)-v(xp.vin) v(pw1)-v(xp.n1) v(pw1)-v(xp.g1) v(xp.vin)-v(nw1) v(xp.n2)-v(nw1) v(xp.g1)-v(nw1) v(pw1)-v(nw1) -v(nw1) -v(pw1)
   let x = $e
   let fw = (fw + x + abs(fw - x))/2
 end
-foreach e v(pw2)-v(xp.n1) v(pw2)-v(xp.n2) v(pw2)-v(xp.g2) v(xp.n1)-v(nw2) v(xp.n3)-v(nw2) v(xp.g2)-v(nw2) v(pw2)-v(nw2) -v(nw2)
+foreach e v(pw2)-v(xp.n1) v(pw2)-v(xp.n2) v(pw2)-v(xp.g2) v(xp.n1)-v(nw2) v(xp.n3)-v(nw2) v(xp.g2)-v(nw2) v(pw2)-v(nw2) -v(nw2) -v(pw2)
   let x = $e
   let fw = (fw + x + abs(fw - x))/2
 end
-foreach e v(pw3)-v(xp.n2) v(pw3)-v(xp.n3) v(pw3)-v(xp.g3) v(xp.n2)-v(nw3) v(xp.n4)-v(nw3) v(xp.g3)-v(nw3) v(pw3)-v(nw3) -v(nw3)
+foreach e v(pw3)-v(xp.n2) v(pw3)-v(xp.n3) v(pw3)-v(xp.g3) v(xp.n2)-v(nw3) v(xp.n4)-v(nw3) v(xp.g3)-v(nw3) v(pw3)-v(nw3) -v(nw3) -v(pw3)
   let x = $e
   let fw = (fw + x + abs(fw - x))/2
 end
-foreach e v(pw4)-v(xp.n3) v(pw4)-v(xp.n4) v(pw4)-v(xp.g4) v(xp.n3)-v(nw4) v(n5)-v(nw4) v(xp.g4)-v(nw4) v(pw4)-v(nw4) -v(nw4)
+foreach e v(pw4)-v(xp.n3) v(pw4)-v(xp.n4) v(pw4)-v(xp.g4) v(xp.n3)-v(nw4) v(n5)-v(nw4) v(xp.g4)-v(nw4) v(pw4)-v(nw4) -v(nw4) -v(pw4)
   let x = $e
   let fw = (fw + x + abs(fw - x))/2
 end
-foreach e v(pw5)-v(xp.n4) v(pw5)-v(n5) v(pw5)-v(xp.g5) v(xp.n4)-v(nw5) v(xp.n6)-v(nw5) v(xp.g5)-v(nw5) v(pw5)-v(nw5) -v(nw5)
+foreach e v(pw5)-v(xp.n4) v(pw5)-v(n5) v(pw5)-v(xp.g5) v(xp.n4)-v(nw5) v(xp.n6)-v(nw5) v(xp.g5)-v(nw5) v(pw5)-v(nw5) -v(nw5) -v(pw5)
   let x = $e
   let fw = (fw + x + abs(fw - x))/2
 end
-foreach e v(pw6)-v(n5) v(pw6)-v(xp.n6) v(pw6)-v(nw5) -v(xp.vin) -v(xp.n1) -v(xp.n2) -v(xp.n3) -v(xp.n4) -v(n5) -v(xp.n6) v(xp.vin)-v(vdd)
+foreach e v(pw6)-v(n5) v(pw6)-v(xp.n6) v(pw6)-v(nw5) -v(pw6) -v(xp.vin) -v(xp.n1) -v(xp.n2) -v(xp.n3) -v(xp.n4) -v(n5) -v(xp.n6) v(xp.vin)-v(vdd)
   let x = $e
   let fw = (fw + x + abs(fw - x))/2
 end
-foreach e -v(pw1) -v(pw2) -v(pw3) -v(pw4) -v(pw5) -v(pw6)
+foreach e v(pwo)-v(n5) v(pwo)-v(vout) -v(vout) -v(pwo)
   let x = $e
   let fw = (fw + x + abs(fw - x))/2
 end
 let well_fwd_v = vecmax(fw)
-
-* ---- ratings up to VOUT = 6.7 V: |Vgs| (and gate-drain), |Vds|, |Vbs|, MIM
+* ---- ratings up to VOUT = 6.7 V: |Vgs| and |Vgd|, |Vds|, |Vbs|, MIM
 let sg = 0*time
-foreach e v(xp.g1)-v(xp.vin) v(xp.g1)-v(xp.n1) v(xp.n1)-v(xp.vin) v(xp.n1)-v(xp.n2) v(xp.n1)-v(pw1) v(xp.vin)-v(pw1) v(xp.n2)-v(nw1) v(xp.vin)-v(nw1)
+foreach e v(xp.g1)-v(xp.vin) v(xp.g1)-v(xp.n1) v(xp.g1)-v(xp.n2) v(xp.n1)-v(xp.vin) v(xp.n2)-v(xp.n1)
   let x = abs($e)
   let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(xp.g2)-v(xp.n1) v(xp.g2)-v(xp.n2) v(xp.n2)-v(xp.n1) v(xp.n2)-v(xp.n3) v(xp.n2)-v(pw2) v(xp.n1)-v(pw2) v(xp.n3)-v(nw2) v(xp.n1)-v(nw2)
+foreach e v(xp.g2)-v(xp.n1) v(xp.g2)-v(xp.n2) v(xp.g2)-v(xp.n3) v(xp.n2)-v(xp.n1) v(xp.n3)-v(xp.n2)
   let x = abs($e)
   let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(xp.g3)-v(xp.n2) v(xp.g3)-v(xp.n3) v(xp.n3)-v(xp.n2) v(xp.n3)-v(xp.n4) v(xp.n3)-v(pw3) v(xp.n2)-v(pw3) v(xp.n4)-v(nw3) v(xp.n2)-v(nw3)
+foreach e v(xp.g3)-v(xp.n2) v(xp.g3)-v(xp.n3) v(xp.g3)-v(xp.n4) v(xp.n3)-v(xp.n2) v(xp.n4)-v(xp.n3)
   let x = abs($e)
   let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(xp.g4)-v(xp.n3) v(xp.g4)-v(xp.n4) v(xp.n4)-v(xp.n3) v(xp.n4)-v(n5) v(xp.n4)-v(pw4) v(xp.n3)-v(pw4) v(n5)-v(nw4) v(xp.n3)-v(nw4)
+foreach e v(xp.g4)-v(xp.n3) v(xp.g4)-v(xp.n4) v(xp.g4)-v(n5) v(xp.n4)-v(xp.n3) v(n5)-v(xp.n4)
   let x = abs($e)
   let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(xp.g5)-v(xp.n4) v(xp.g5)-v(n5) v(n5)-v(xp.n4) v(n5)-v(xp.n6) v(n5)-v(pw5) v(xp.n4)-v(pw5) v(xp.n6)-v(nw5) v(xp.n4)-v(nw5) v(xp.n6)-v(pw6) v(n5)-v(pw6)
+foreach e v(xp.g5)-v(xp.n4) v(xp.g5)-v(n5) v(xp.g5)-v(xp.n6) v(n5)-v(xp.n4) v(xp.n6)-v(n5)
   let x = abs($e)
   let sg = (sg + x + abs(sg - x))/2
 end
 let vgs_max_v = vecmax(sg*win)
-
-let sd = 0*time
-foreach e v(xp.g1)-v(xp.n2) v(xp.g2)-v(xp.n3) v(xp.g3)-v(xp.n4) v(xp.g4)-v(n5) v(xp.g5)-v(xp.n6) v(xp.g1)-v(xp.vin) v(xp.g2)-v(xp.n1) v(xp.g3)-v(xp.n2) v(xp.g4)-v(xp.n3) v(xp.g5)-v(xp.n4)
+let sg = 0*time
+foreach e v(xp.n1)-v(xp.vin) v(xp.g1)-v(xp.vin) v(xp.g1)-v(xp.n2) v(nw1)-v(xp.vin) v(nw1)-v(xp.n2)
   let x = abs($e)
-  let sd = (sd + x + abs(sd - x))/2
+  let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(xp.n1)-v(xp.vin) v(xp.n2)-v(xp.n1) v(xp.n3)-v(xp.n2) v(xp.n4)-v(xp.n3) v(n5)-v(xp.n4) v(xp.n6)-v(n5) v(xp.n6) v(n5) v(xp.n4) v(vdd)-v(xp.vin)
+foreach e v(xp.n2)-v(xp.n1) v(xp.g2)-v(xp.n1) v(xp.g2)-v(xp.n3) v(nw2)-v(xp.n1) v(nw2)-v(xp.n3)
   let x = abs($e)
-  let sd = (sd + x + abs(sd - x))/2
+  let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(nw1)-v(xp.vin) v(nw2)-v(xp.n1) v(nw3)-v(xp.n2) v(nw4)-v(xp.n3) v(nw5)-v(xp.n4) v(nw1)-v(xp.n2) v(nw2)-v(xp.n3) v(nw3)-v(xp.n4) v(nw4)-v(n5) v(nw5)-v(xp.n6)
+foreach e v(xp.n3)-v(xp.n2) v(xp.g3)-v(xp.n2) v(xp.g3)-v(xp.n4) v(nw3)-v(xp.n2) v(nw3)-v(xp.n4)
   let x = abs($e)
-  let sd = (sd + x + abs(sd - x))/2
+  let sg = (sg + x + abs(sg - x))/2
 end
-let vds_max_v = vecmax(sd*win)
-
-let sb = 0*time
-foreach e v(pw1)-v(xp.vin) v(pw1)-v(xp.n1) v(pw1)-v(xp.g1) v(pw2)-v(xp.n1) v(pw2)-v(xp.n2) v(pw2)-v(xp.g2) v(pw3)-v(xp.n2) v(pw3)-v(xp.n3) v(pw3)-v(xp.g3)
+foreach e v(xp.n4)-v(xp.n3) v(xp.g4)-v(xp.n3) v(xp.g4)-v(n5) v(nw4)-v(xp.n3) v(nw4)-v(n5)
   let x = abs($e)
-  let sb = (sb + x + abs(sb - x))/2
+  let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(pw4)-v(xp.n3) v(pw4)-v(xp.n4) v(pw4)-v(xp.g4) v(pw5)-v(xp.n4) v(pw5)-v(n5) v(pw5)-v(xp.g5) v(pw6)-v(n5) v(pw6)-v(xp.n6)
+foreach e v(n5)-v(xp.n4) v(xp.g5)-v(xp.n4) v(xp.g5)-v(xp.n6) v(nw5)-v(xp.n4) v(nw5)-v(xp.n6)
   let x = abs($e)
-  let sb = (sb + x + abs(sb - x))/2
+  let sg = (sg + x + abs(sg - x))/2
 end
-foreach e v(nw1)-v(xp.n2) v(nw1)-v(xp.g1) v(nw2)-v(xp.n3) v(nw2)-v(xp.g2) v(nw3)-v(xp.n4) v(nw3)-v(xp.g3) v(nw4)-v(n5) v(nw4)-v(xp.g4) v(nw5)-v(xp.n6) v(nw5)-v(xp.g5)
+foreach e v(xp.n6)-v(n5) v(xp.n6) v(n5) v(xp.n4) v(vdd)-v(xp.vin) v(n5)-v(vout)
   let x = abs($e)
-  let sb = (sb + x + abs(sb - x))/2
+  let sg = (sg + x + abs(sg - x))/2
 end
-let vbs_max_v = vecmax(sb*win)
-
-let sm = 0*time
+let vds_max_v = vecmax(sg*win)
+let sg = 0*time
+foreach e v(pw1)-v(xp.vin) v(pw1)-v(xp.n1) v(pw1)-v(xp.g1) v(nw1)-v(xp.n2) v(nw1)-v(xp.g1) v(nw1)-v(xp.n1)
+  let x = abs($e)
+  let sg = (sg + x + abs(sg - x))/2
+end
+foreach e v(pw2)-v(xp.n1) v(pw2)-v(xp.n2) v(pw2)-v(xp.g2) v(nw2)-v(xp.n3) v(nw2)-v(xp.g2) v(nw2)-v(xp.n2)
+  let x = abs($e)
+  let sg = (sg + x + abs(sg - x))/2
+end
+foreach e v(pw3)-v(xp.n2) v(pw3)-v(xp.n3) v(pw3)-v(xp.g3) v(nw3)-v(xp.n4) v(nw3)-v(xp.g3) v(nw3)-v(xp.n3)
+  let x = abs($e)
+  let sg = (sg + x + abs(sg - x))/2
+end
+foreach e v(pw4)-v(xp.n3) v(pw4)-v(xp.n4) v(pw4)-v(xp.g4) v(nw4)-v(n5) v(nw4)-v(xp.g4) v(nw4)-v(xp.n4)
+  let x = abs($e)
+  let sg = (sg + x + abs(sg - x))/2
+end
+foreach e v(pw5)-v(xp.n4) v(pw5)-v(n5) v(pw5)-v(xp.g5) v(nw5)-v(xp.n6) v(nw5)-v(xp.g5) v(nw5)-v(n5)
+  let x = abs($e)
+  let sg = (sg + x + abs(sg - x))/2
+end
+foreach e v(pw6)-v(n5) v(pw6)-v(xp.n6) v(pwo)-v(n5) v(pwo)-v(vout)
+  let x = abs($e)
+  let sg = (sg + x + abs(sg - x))/2
+end
+let vbs_max_v = vecmax(sg*win)
+let sg = 0*time
 foreach e v(xp.n1)-v(cka) v(xp.n2)-v(ckb) v(xp.n3)-v(cka) v(xp.n4)-v(xp.m4) v(xp.m4)-v(ckb) v(n5)-v(xp.m5) v(xp.m5)-v(cka) v(xp.n6)-v(xp.m6) v(xp.m6)-v(ckb)
   let x = abs($e)
-  let sm = (sm + x + abs(sm - x))/2
+  let sg = (sg + x + abs(sg - x))/2
 end
-let mim_max_v = vecmax(sm*win)
-
+let mim_max_v = vecmax(sg*win)
 echo "t_cross_us = $&t_cross_us"
 echo "vout_final = $&vout_final"
+echo "vgs_ms1 = $&vgs_ms1"
+echo "vgs_ms2 = $&vgs_ms2"
+echo "vgs_ms3 = $&vgs_ms3"
+echo "vgs_ms4 = $&vgs_ms4"
+echo "vgs_ms5 = $&vgs_ms5"
+echo "rev_pct_1 = $&rev_pct_1"
+echo "rev_pct_2 = $&rev_pct_2"
+echo "rev_pct_3 = $&rev_pct_3"
+echo "rev_pct_4 = $&rev_pct_4"
+echo "rev_pct_5 = $&rev_pct_5"
 echo "well_fwd_v = $&well_fwd_v"
 echo "vgs_max_v = $&vgs_max_v"
 echo "vds_max_v = $&vds_max_v"

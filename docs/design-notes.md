@@ -28,6 +28,17 @@ comparison only). Fix: 64 units of twice the length (the same area per arm,
 so the same matching), 23.5 s for the first 400 ns instead of about 60 s;
 every whole-IP bench had first run past signoff's 30-minute limit.
 
+**K3. A false operating point at a series-MIM midpoint.** The load20 run at
+ss, 125 C (first whole sign-off run, schematic) started from an operating
+point with the pump's midpoint M5 at 5.6e14 V (its res_xhigh_po bodies'
+inner nodes with it) and N5 at -0.73 V; the transient then stopped at 1 ps
+("timestep too small"). The kit's xhigh_po body is a voltage-dependent
+resistor that admits such a solution (the kit notes warn of it for
+dividers). Fix (bench): benches/fixture.inc sets a 0 V nodeset on the nodes
+held only by those resistors (M4, M5, M6, the divider's MID and FB): every
+node of the IP starts at 0 V with EN low, so the guide changes no true
+solution.
+
 ## jb_clkgen
 
 **C1. Negative dead time at ff.** The first non-overlap loop was gate delay
