@@ -52,17 +52,15 @@ blocks: logic
 	done; done
 	cat build/blocks/results.txt
 
-# docs/plots/: the datasheet's curves, from the regulate bench at each corner
-# and the disable bench at tt (each run made here by signoff sim)
-plots: logic pydeps
-	for c in tt ss ff; do signoff sim $(CFG) regulate --corner $$c && \
-	  cp build/signoff/javboost.sim.regulate/spec/regulate/$$c/regulate.raw build/main_reg_$$c.raw || exit 1; done
-	signoff sim $(CFG) disable --corner tt
+# docs/plots/: the datasheet's curves, drawn from the raw files of the last
+# whole sign-off run (make signoff, or CI's) in RUN
+RUN ?= build/signoff/javboost/spec
+plots: pydeps
 	mkdir -p docs/plots
 	$(PYTHON) tools/plot.py vout docs/plots/regulate.png "regulate bench (ramp, then 2 us at 10 uA), schematic" \
-	  build/main_reg_tt.raw:tt build/main_reg_ss.raw:ss build/main_reg_ff.raw:ff
-	$(PYTHON) tools/plot.py vout docs/plots/disable.png "disable bench, tt, schematic" \
-	  build/signoff/javboost.sim.disable/spec/disable/tt/disable.raw
+	  $(RUN)/regulate/tt/regulate.raw:tt $(RUN)/regulate/ss/regulate.raw:ss $(RUN)/regulate/ff/regulate.raw:ff
+	$(PYTHON) tools/plot.py vout docs/plots/disable.png "disable bench, tt, schematic" $(RUN)/disable/tt/disable.raw
+	$(PYTHON) tools/plot.py vout docs/plots/restart.png "restart bench, tt, schematic" $(RUN)/restart/tt/restart.raw
 
 test: pydeps
 	$(PYTHON) -m pytest -q tests

@@ -24,18 +24,7 @@
 *   VOUT      to the pin and divider, ~150 um: 30 fF
 *   FB        divider tap to comparator, ~60 um: 10 fF (part of C_low)
 *   GCLK      logic to clock generator, ~60 um: 10 fF
-.subckt javboost VDD VSS CLK EN VREF IBIAS VOUT
-* drawn-area estimates of the wells (um^2, um); see jb_pump.sp and jb_output.sp
-.param jb_pw_area=110 jb_pw_perim=44 jb_dnw_area=300 jb_dnw_perim=70
-.param jb_dnw5_area=340 jb_dnw5_perim=80 jb_pw6_area=30 jb_pw6_perim=22
-.param jb_pwo_area=200 jb_pwo_perim=60 jb_dnwo_area=500 jb_dnwo_perim=90
-xctrl VDD VSS CLK EN CMP GCLK DIS CEN jb_ctrl
-xclk  VDD VSS GCLK EN CKA CKB jb_clkgen
-xpump VDD VSS EN CKA CKB N5 PW1 PW2 PW3 PW4 PW5 NW1 NW2 NW3 NW4 NW5 PW6 jb_pump
-xout  VDD VSS N5 VOUT DIS PWO jb_output
-xdiv  VOUT FB VSS jb_divider
-xcmp  VDD VSS FB VREF CMP IBIAS CEN jb_comparator
-
+* the junction models (global, so block benches can use them too)
 .model jb_pw2dn d level=3 tlevc=1 area=1e12
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
@@ -50,6 +39,18 @@ xcmp  VDD VSS FB VREF CMP IBIAS CEN jb_comparator
 + js=6.1049e-017 jsw=8.1115e-016 n=1.0791
 + ik={2.08e-009/1e-12} bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106
 + trs=0 eg=1.17 xti=1.0 tref=30 tcv=0 gap1=0.000473 gap2=1110
+
+.subckt javboost VDD VSS CLK EN VREF IBIAS VOUT
+* drawn-area estimates of the wells (um^2, um); see jb_pump.sp and jb_output.sp
+.param jb_pw_area=110 jb_pw_perim=44 jb_dnw_area=300 jb_dnw_perim=70
+.param jb_dnw5_area=340 jb_dnw5_perim=80 jb_pw6_area=30 jb_pw6_perim=22
+.param jb_pwo_area=200 jb_pwo_perim=60 jb_dnwo_area=500 jb_dnwo_perim=90
+xctrl VDD VSS CLK EN CMP GCLK DIS CEN jb_ctrl
+xclk  VDD VSS GCLK EN CKA CKB jb_clkgen
+xpump VDD VSS EN CKA CKB N5 PW1 PW2 PW3 PW4 PW5 NW1 NW2 NW3 NW4 NW5 PW6 jb_pump
+xout  VDD VSS N5 VOUT DIS PWO jb_output
+xdiv  VOUT FB VSS jb_divider
+xcmp  VDD VSS FB VREF CMP IBIAS CEN jb_comparator
 
 * p-well / deep n-well junctions (anode p-well, cathode deep n-well)
 dpw1 PW1 NW1 jb_pw2dn area={jb_pw_area} pj={jb_pw_perim}

@@ -30,20 +30,8 @@ CWN5 n5 0 10f $ wire N5 to the output diode (javboost.sp's estimate)
 * circuit/javboost.sp holds them (jb_pw2dn, jb_ps2dn: the kit's pw2dn/ps2dn
 * without the ~1e-11 ohm rs that stalls ngspice), at jb_pump.sp's and
 * jb_output.sp's drawn-area estimates
-.model jb_pw2dn d level=3 tlevc=1 area=1e12
-+ cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
-+ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-+ js=1.4693e-017 jsw=7.41e-018 n=1.0791
-+ ik={2.08e-009/1e-12} bv={16.38/(1+0.3*(sw_func_pw_dnw_cj-1))} ibv=0.00106
-+ trs=0 eg=1.17 xti=3.0 tref=30 tcv=0 gap1=0.000473 gap2=1110
-.model jb_ps2dn d level=3 tlevc=1 area=1e12
-+ cj={sw_dnw_sub_cj*1e-12} mj=0.49 pb=0.5348
-+ cjsw={8.1664e-010*1e-6*sw_func_dnw_sub_cj} mjsw=0.20024 php=0.5348
-+ cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675
-+ js=6.1049e-017 jsw=8.1115e-016 n=1.0791
-+ ik={2.08e-009/1e-12} bv={16.95/(1+0.2*(sw_func_dnw_sub_cj-1))} ibv=0.00106
-+ trs=0 eg=1.17 xti=1.0 tref=30 tcv=0 gap1=0.000473 gap2=1110
+
+
 dpw1 pw1 nw1 jb_pw2dn area=110 pj=44
 dpw2 pw2 nw2 jb_pw2dn area=110 pj=44
 dpw3 pw3 nw3 jb_pw2dn area=110 pj=44

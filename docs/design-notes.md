@@ -39,6 +39,85 @@ held only by those resistors (M4, M5, M6, the divider's MID and FB): every
 node of the IP starts at 0 V with EN low, so the guide changes no true
 solution.
 
+## jb_pump
+
+**A1. The first clock edge took nodes below ground.** With the nodes at 0 V
+and CKB parked high while disabled, the first CKB fall after enable took N2,
+N4 and N6 to -0.96 V (1.25 V forward on the disable switches' drains, then a
+"timestep too small"; first pump block bench, tt). Fix: jb_clkgen holds
+CKA = CKB = 0 while EN is low, so the first edge after enable rises.
+
+**A2. Disable switches inside the p-wells broke the gate rating.** NMOS in
+PW2/PW4/PW6 pulling N2 to N1, N4 to N3 and N6 to N5 keep the negative swing
+inside the wells, but with the gate at 0 V and the source at N5 (~7.5 V) they
+see Vgs of about -7.5 V. Fix: all disable switches go to VSS in the
+substrate, sized for equal dV/dt so node differences only shrink.
+
+**A3. A third n-well tie to VIN forwarded a p-well.** A PMOS per stage pulling
+NW2-NW5 up to VIN at enable coupled PW5 up to 0.62 V while both its nodes sat
+at 0 V (the selectors' dead band). Fix: removed.
+
+**A4. The switch width was sized at the start of a transfer only.** W = 6 gave
+~410 ohm at the 2.5 V gate drive that opens a transfer, but at its end the
+gate drive is only about alpha*VDD (N(k+1) empties in the same phase): a DC
+run at ss gave 92 kohm*um at 1.0 V, 13.3 kohm*um at 1.2 V, 3.8 kohm*um at
+1.8 V, so Ron*C is 3-11 ns at the end (budget 2 ns).
+
+**A5. Wider switches made the slow ramp worse.** VOUT at 3.1 us at ss (pump
+block bench, open loop, 20 pF + 11 uA): W = 10 gave 4.78 V, 6 gave 5.75 V, 4
+gave 6.27 V, 3 gave 6.15 V; a 20 um MN in place of 2 um changed nothing
+(5.71 V). Cause: reverse conduction at each falling clock edge. When CKA
+falls, N(k-1) and N(k+1) drop by alpha*VDD while Nk stays; Gk follows N(k+1)
+down through MPk, and MNk turns on only once N(k-1) has fallen by a
+threshold, so for a fraction of a ns MSk has ~2 V of gate drive and
+~alpha*VDD of Vds backwards. The reverse charge grows with W. Fix: W = 4, the
+best of the sweep. Still open: reverse charge is 8-20 % of forward (pump
+block bench, last four cycles of the ramp, all corners) against the 5 %
+budget; removing it takes a gate control that resolves before the edge (an
+early phase from jb_clkgen, a four-phase scheme). A level-shifted pair input
+(Xk ~ Nk + Vt through a clamp diode, a MIM and a res_xhigh_po charger) cut
+the reverse charge to 0.4-4 % but slowed the ramp (4.5 V against 5.8 V at
+2.16 us, tt) because MNk then also ended the transfer early; not adopted.
+
+**A6. The start-up ran on the start-up diodes alone for 0.5 us.** The pairs
+give no gate drive until N(k+1) - Nk exceeds |Vtp|, so early in the ramp only
+the W = 1 start-up diodes carried charge. Fix: start-up diodes at W = 4 and
+3.6 pF stages: ss crossing 2.39 -> 2.19 us (pump block bench with jb_clkgen,
+jb_output and the junction diodes).
+
+**A7. The pump block bench gave a false verdict.** Its first form drove the
+pump from ideal PWL clocks into an output stand-in that still had the coupling
+MIM of O1, with the junction diodes commented out: it reported no ss crossing,
+where the same pump crossed at 2.39 us in the bench rebuilt around jb_clkgen,
+jb_output and the diodes. Its reverse-charge figure was also always 0: the
+kit model's [id] is the magnitude of the channel current, unsigned (checked
+with a DC run). Fix: benches/blocks/pump_ramp.sp drives the real blocks and
+counts charge as forward or reverse by which node is higher.
+
+**A8. 16 V drain-extended pull-downs stalled.** nfet_g5v0d16v0 disable
+switches (for more Vgd margin) stopped the transient at 109 ns at tt: the
+kit's subcircuit carries pd2nw drain diodes, which may carry the same
+degenerate series resistance as K1 (not checked). Not pursued: with the drain-extended
+reading of the ratings (gate to drain 10.5 V) the g5v0d10v5 pull-downs are
+within rating.
+
+**W1. Well junctions forward-biased (open; row rating_ff).** The stress bench
+at ff (ramp, 2 us of regulation, 1 us of disable, re-enable, 2 us more;
+schematic) gives rating_ratio 4.85: every device voltage and MIM is within
+rating (0.82 of it) but the worst well junction is forward by 1.45 V (an
+n-well selector's p+ at N(k+1) against NWk). Causes found: the 0.42 um
+cross-coupled n-well selectors cannot slew a deep n-well (~100 fF of junction)
+with N(k+1)'s 1.8 V clock edge in 0.8 ns, so N(k+1) leads its well by ~0.9 V
+on every edge, in regulation too; at start-up both selector inputs rise
+together (the second review's dead band) and the wells lag by 1.4-1.6 V;
+the p-wells forward ~0.65-0.85 V at the falling edge of N(k-1)'s clock for
+the same reason; N1-N5 dip to -0.8 to -1.0 V in the first ~400 ns, forwarding
+the n+ drains of the substrate pull-downs MX1-MX5. Planned fix: a MIM from
+each NWk to N(k+1) (on the same clock as N(k-1), so the well follows both
+edges) with the selectors setting its DC level, the same for the p-wells from
+their lower node, and discharge devices that put no bare n+ in the substrate
+on a node that dips.
+
 ## jb_clkgen
 
 **C1. Negative dead time at ff.** The first non-overlap loop was gate delay
