@@ -57,4 +57,36 @@ the whole sign-off run named above.
 
 ## Blocks (block benches, schematic)
 
-BLOCK_TABLE
+From `make blocks` (tools/blockrun on each deck in benches/blocks/, schematic,
+this commit's circuits); limits are the plan's block budgets.
+
+| Block: figure (deck) | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| pump: ramp to 6.3 V, open loop, 20 pF + 11 uA (pump_ramp) | 1.34 us | 2.19 us | 0.99 us | <= 2.2 us at ss |
+| pump: MS1-MS4 / MS5 gate drive while transferring (pump_ramp) | 2.90-2.99 / 1.87 V | 2.41-2.53 / 1.43 V | 3.31-3.38 / 2.37 V | MS5 on (R1) |
+| pump: reverse charge per cycle, share of forward (pump_ramp) | 8.8-20.0 % | 7.7-18.1 % | 9.0-20.3 % | <= 5 % (not met) |
+| pump: worst well forward bias (pump_ramp) | 1.57 V | 1.45 V | 1.51 V | <= 0.3 V (not met) |
+| pump: worst MIM voltage up to VOUT = 6.7 V (pump_ramp) | 4.03 V | 3.99 V | 3.98 V | <= 5.0 V |
+| clkgen: dead time, rise / fall (clkgen) | 0.41 / 0.41 ns | 0.67 / 0.67 ns | 0.37 / 0.37 ns | 0.2-1 ns |
+| clkgen: driver edge 10-90 %, slower edge (clkgen) | 0.70 ns | 0.87 ns | 0.81 ns | <= 1 ns at ss |
+| clkgen: power-down current, GCLK toggling (clkgen_pd) | 0.0014 uA | 0.0014 uA | 0.065 uA | <= 0.8 uA at ff 125 C |
+| clkgen: parked phases, GCLK stopped low (clkgen_pd) | CKA 0, CKB VDD | same | same | CKA != CKB |
+| output: diode drop at 20 uA (output) | 0.75 V | 0.81 V | 0.62 V | |
+| output: discharge 6.7 V to 0.5 V, 20 pF + 5 pF at N5 (output) | 0.22 us | 0.29 us | 0.19 us | <= 1 us at ss |
+| output: off-leakage, VDD + VOUT (output) | 0.019 uA | 0.010 uA | 0.039 uA | <= 0.1 uA at ff 125 C |
+| output: worst PWO forward bias, pump stand-in (output) | 0.11 V | 0.39 V | 0.23 V | <= 0.3 V (not met at ss) |
+| divider: ratio VOUT/FB (divider) | 5.409 | 5.409 | 5.409 | 65/12 = 5.417 |
+| divider: tap lag on a 5 V/us ramp (divider) | -9.4 ns | -10.2 ns | -9.5 ns | within 10 ns |
+| divider: ratio at 40 MHz against DC (divider) | +4.3 % | +3.8 % | +4.7 % | flat (not met) |
+| divider: current at 6.5 V (divider) | 1.00 uA | 1.17 uA | 0.87 uA | ~1 uA |
+| comparator: hysteresis at the input (comparator) | 4.8 mV | 2.8 mV | 7.6 mV | 3-8 mV (not met at ss) |
+| comparator: delay at 10 mV overdrive, rise / fall (comparator) | 13.3 / 12.8 ns | 13.3 / 11.9 ns | 14.4 / 14.8 ns | <= 15 ns |
+| comparator: supply current (comparator) | 52.8 uA | 52.5 uA | 52.6 uA | <= 60 uA |
+| comparator: current with CEN low (comparator_off) | 0.00006 uA | 0.00002 uA | 0.050 uA | <= 0.1 uA at ff 125 C |
+
+The ratio's 3-sigma mismatch is a Pelgrom estimate from the kit's
+res_xhigh_po coefficient (0.44 %, circuit/jb_divider.sp), and the
+comparator's offset 3-sigma likewise (5.2 mV, threshold terms only,
+circuit/jb_comparator.sp): no mismatch run has been made yet. ngspice drops
+res_xhigh_po's temperature coefficient, so the ratio and the divider's
+current show no temperature dependence from it.

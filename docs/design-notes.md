@@ -157,6 +157,9 @@ follows VOUT through its own junction capacitance about 0.3 V below it:
 PWO-N5 0.67 V in the first 50 ns of pumping and 0.36 V in the next (start-up,
 still open), then at most 0.24 V, falling to 0.06 V; PWO-VOUT below 0 V after
 the first 100 ns of pumping (same run, with the diodes); the 700 ns ran in 71 s.
+Still open: the output block bench's pump stand-in shows PWO 0.39 V forward
+against N5 at ss while pumping (benches/blocks/output.sp, ss; 0.11 V at tt,
+0.23 V at ff).
 
 **O2. Bench stand-in artefacts.** The output bench's pump stand-in first
 returned its pulse source to its initial level after the last cycle and kept
