@@ -73,9 +73,19 @@ XMD1 VIN VIN N1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.
 * p-well selector to min(VIN, N1): cross-coupled minimum devices
 XMWA1 VIN N1 PW1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB1 N1 VIN PW1 PW1 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* n-well/deep n-well selector to max(VIN, N2)
-XMWC1 VIN N2 NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWD1 N2 VIN NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* n-well/deep n-well selector to max(VIN, N2). MWD (N(k+1) side, gate
+* N(k-1): |Vgs| ~ 2*alpha*VDD in steady pumping, on in both phases) W=16:
+* it must move the well (~0.14 pF: deep n-well to substrate, p-well
+* junction, diffusions) with N(k+1)'s 0.8 ns edge; at W=0.42 (Ron*C ~5 ns)
+* the p+ at N(k+1) forwarded ~1.2 V every edge, at W=4 ~0.9 V, at W=16
+* 0.4 V (stages 2-4, tt). MWC (N(k-1) side) only matters at start-up and
+* disable, when N(k-1) > N(k+1): W=2. Cost: the well now swings fully with
+* N(k+1) (~0.14 pF more on each pump node): ss ramp 2.19 -> 2.31 us
+* (benches/blocks/pump_ramp.sp). Still open: the one-threshold dead band at
+* the first edges after EN (both inputs rise together from 0 V: ~1.2 V
+* forward for a few cycles) and stage 1's (gate VIN is DC: ~0.7 V).
+XMWC1 VIN N2 NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD1 N2 VIN NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * pump capacitor 3.6 pF (top of the 3.0-3.6 pF budget: the ss ramp needs it):
 * (42.3+0.15)^2 um^2 * 2 fF/um^2, max ~4.0 V across
 XC1 N1 CKA sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
@@ -90,8 +100,8 @@ XMP2 G2 N2 N3 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMD2 N1 N1 N2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA2 N1 N2 PW2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB2 N2 N1 PW2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWC2 N1 N3 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWD2 N3 N1 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWC2 N1 N3 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD2 N3 N1 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC2 N2 CKB sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
 CBP2 CKB VSS 29f $ MIM bottom plate to substrate
 CWN2 N2 VSS 10f $ wire est.
@@ -104,8 +114,8 @@ XMP3 G3 N3 N4 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMD3 N2 N2 N3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA3 N2 N3 PW3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB3 N3 N2 PW3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWC3 N2 N4 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWD3 N4 N2 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWC3 N2 N4 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD3 N4 N2 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * C3 sees at most ~4.7 V (ff, regulating): one MIM
 XC3 N3 CKA sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
 CBP3 CKA VSS 29f $ MIM bottom plate to substrate
@@ -119,8 +129,8 @@ XMP4 G4 N4 N5 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMD4 N3 N3 N4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA4 N3 N4 PW4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB4 N4 N3 PW4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWC4 N3 N5 NW4 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWD4 N5 N3 NW4 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWC4 N3 N5 NW4 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD4 N5 N3 NW4 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * C4 sees up to ~5.2 V: two stacked MIMs of 7.2 pF (m3_1 under m3_2, same
 * footprint), midpoint M4 on metal4; each sees half
 XC4A M4 CKB sky130_fd_pr__cap_mim_m3_1 w=59.8 l=59.8
@@ -140,8 +150,8 @@ XMP5 G5 N5 N6 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 XMD5 N4 N4 N5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMWA5 N4 N5 PW5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWB5 N5 N4 PW5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWC5 N4 N6 NW5 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMWD5 N6 N4 NW5 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMWC5 N4 N6 NW5 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMWD5 N6 N4 NW5 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC5A M5 CKA sky130_fd_pr__cap_mim_m3_1 w=59.8 l=59.8
 XC5B N5 M5 sky130_fd_pr__cap_mim_m3_2 w=59.8 l=59.8
 XR5A M5 CKA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356

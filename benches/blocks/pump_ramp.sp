@@ -7,7 +7,8 @@
 * diffusion junction of the core, whole run), and the worst |Vgs|, |Vds|,
 * |Vbs| of the 5 V devices and the worst MIM voltage up to VOUT = 6.7 V (the
 * top of the regulation window; past it this bench, with no regulation loop,
-* is no longer a mode the IP runs in).
+* is no longer a mode the IP runs in). well_fwd_run_v: the worst forward bias
+* from 400 ns on (past the start-up edges); well_fwd_late_v: last 300 ns.
 
 VDD vdd 0 {vdd}
 * EN and GCLK from the logic through a gate's output resistance; jb_ctrl
@@ -148,6 +149,10 @@ foreach e v(pwo)-v(n5) v(pwo)-v(vout) -v(vout) -v(pwo)
   let fw = (fw + x + abs(fw - x))/2
 end
 let well_fwd_v = vecmax(fw)
+* the same after the first 300 ns of the ramp (start-up edges excluded) and
+* in the last 300 ns (steady pumping)
+let well_fwd_run_v = vecmax(fw*(time ge 400n) - 100*(time lt 400n))
+let well_fwd_late_v = vecmax(fw*(time ge 2.8u) - 100*(time lt 2.8u))
 * ---- ratings up to VOUT = 6.7 V: |Vgs| and |Vgd|, |Vds|, |Vbs|, MIM
 let sg = 0*time
 foreach e v(xp.g1)-v(xp.vin) v(xp.g1)-v(xp.n1) v(xp.g1)-v(xp.n2) v(xp.n1)-v(xp.vin) v(xp.n2)-v(xp.n1)
@@ -242,6 +247,8 @@ echo "rev_pct_3 = $&rev_pct_3"
 echo "rev_pct_4 = $&rev_pct_4"
 echo "rev_pct_5 = $&rev_pct_5"
 echo "well_fwd_v = $&well_fwd_v"
+echo "well_fwd_run_v = $&well_fwd_run_v"
+echo "well_fwd_late_v = $&well_fwd_late_v"
 echo "vgs_max_v = $&vgs_max_v"
 echo "vds_max_v = $&vds_max_v"
 echo "vbs_max_v = $&vbs_max_v"
