@@ -32,8 +32,8 @@ docs/design-notes.md.
 ## Results
 
 Every figure below is from one whole sign-off run (`signoff run
-signoff/javboost.toml`, as .ci/run calls it, on a clean clone of this
-commit's parent with the same circuits), on the **schematic** netlists: every
+signoff/javboost.toml`, as .ci/run calls it, on a clean clone, with the circuits, benches and configuration of this
+commit), on the **schematic** netlists: every
 analog block as the kit's transistors, resistors and capacitors with junction
 areas and estimated wire loads, the logic as the kit's cell netlists. No
 layout is drawn yet, so the rows that name the extracted core are met on the
@@ -42,21 +42,21 @@ schematic only. Corners (signoff/javboost.limits.toml): tt 1.8 V 27 C; ss
 
 | Row (bench.figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.476 | 6.472 | 6.494 | met (main_tt, main_all) |
-| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 90.9 | 77.8 | 144.5 | met |
-| Supply current at 10 uA (regulate.idd_ua) | <= 450 uA | 170.7 | (193.8) | (162.5) | met at tt, the row's corner |
-| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.431 | 2.308 | 1.057 | met on the schematic |
-| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.425 | 2.300 | 1.051 | met |
-| Mean output at 20 uA (load20.vout_mean_v) | >= 6.3 V | | 6.466 (-40 C), 6.465 (125 C) | | met |
+| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.480 | 6.472 | 6.497 | met (main_tt, main_all) |
+| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 89.4 | 75.7 | 144.5 | met |
+| Supply current at 10 uA (regulate.idd_ua) | <= 450 uA | 170.8 | (196.0) | (162.4) | met at tt, the row's corner |
+| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.456 | 2.457 | 1.058 | met on the schematic |
+| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.450 | 2.449 | 1.072 | met |
+| Mean output at 20 uA (load20.vout_mean_v) | >= 6.3 V | | 6.466 (-40 C), 6.459 (125 C) | | met |
 | Below 0.5 V after disable (disable.t_below_0v5_us) | <= 2 us | 0.180 | 0.238 | 0.159 | met |
 | Power-down current, 125 C (powerdown.idd_ua) | <= 2 uA | 0.027 | 0.017 | 0.120 | met |
-| Worst share of rating (stress.rating_ratio) | <= 1 | | | 4.85 | **not met**: well junctions forward by up to 1.45 V; every device voltage and MIM is within rating (0.82 of it) |
+| Worst share of rating (stress.rating_ratio) | <= 1 | | | 3.71 | **not met**: well junctions forward by up to 1.11 V; every device voltage and MIM is within rating (0.82 of it: row restart_device_rating, met) |
 | Mean +- 3-sigma offset and mismatch (model.*) | 6.3-6.7 V | | | | not built (model bench) |
 | Model ramp against transistors (model.ramp_error_pct) | <= 10 % | | | | not built |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met (Icarus, RTL and netlist) |
 | Stock flow of jb_ctrl: violations; slack slow/fast setup, hold (5 % derate) | 0; >= 0 ns | 0; 4.81 / 5.20, 1.02 / 0.93 | | | met (OpenROAD, sky130hd) |
-| Stretch: efficiency at 20 uA (load20.efficiency_pct) | >= 25 % | 27.9 | | | met (gates nothing) |
-| Stretch: crossing at tt (ramp.t_cross_us) | <= 1.5 us | 1.431 | | | met on the schematic (gates nothing) |
+| Stretch: efficiency at 20 uA (load20.efficiency_pct) | >= 25 % | 27.6 | | | met (gates nothing) |
+| Stretch: crossing at tt (ramp.t_cross_us) | <= 1.5 us | 1.456 | | | met on the schematic (gates nothing) |
 
 Figures in brackets are printed at corners their row does not name. What is
 not met or not built, and why, is in signoff/pending. The curves are in

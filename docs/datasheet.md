@@ -30,17 +30,17 @@ resistors and capacitors low; ff 1.98 V 125 C, resistors and capacitors high.
 
 | Parameter | Condition | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Mean VOUT in regulation | 10 uA, regulate bench | 6.476 V | 6.472 V | 6.494 V | 6.3-6.7 V |
-| Ripple, peak to peak | 10 uA, regulate bench | 91 mV | 78 mV | 145 mV | <= 400 mV |
-| Supply current | 10 uA, regulate bench | 171 uA | 194 uA | 162 uA | <= 450 uA (tt) |
-| First 6.3 V crossing | from EN, ramp bench | 1.43 us | 2.31 us | 1.06 us | <= 3 us |
-| Crossing after a 1 us disable | restart bench | 1.42 us | 2.30 us | 1.05 us | <= 3 us |
-| Mean VOUT at 20 uA | load20 bench, ss at -40 / 125 C | | 6.466 / 6.465 V | | >= 6.3 V |
-| Efficiency at 20 uA | load20 bench | 27.9 % | | | >= 25 % (stretch) |
+| Mean VOUT in regulation | 10 uA, regulate bench | 6.480 V | 6.472 V | 6.497 V | 6.3-6.7 V |
+| Ripple, peak to peak | 10 uA, regulate bench | 89 mV | 76 mV | 145 mV | <= 400 mV |
+| Supply current | 10 uA, regulate bench | 171 uA | 196 uA | 162 uA | <= 450 uA (tt) |
+| First 6.3 V crossing | from EN, ramp bench | 1.46 us | 2.46 us | 1.06 us | <= 3 us |
+| Crossing after a 1 us disable | restart bench | 1.45 us | 2.45 us | 1.07 us | <= 3 us |
+| Mean VOUT at 20 uA | load20 bench, ss at -40 / 125 C | | 6.466 / 6.459 V | | >= 6.3 V |
+| Efficiency at 20 uA | load20 bench | 27.6 % | | | >= 25 % (stretch) |
 | VOUT below 0.5 V after disable | disable bench | 0.18 us | 0.24 us | 0.16 us | <= 2 us |
 | Power-down supply current | 125 C, clock running | 0.027 uA | 0.017 uA | 0.120 uA | <= 2 uA |
 | Worst device voltage / rating | stress bench | | | 0.82 | <= 1 |
-| Worst well-junction forward bias | stress bench | | | 1.45 V | <= 0.3 V (not met) |
+| Worst well-junction forward bias | stress bench | | | 1.11 V | <= 0.3 V (not met) |
 
 Not yet characterised: the regulation error with 3-sigma comparator offset
 and divider mismatch (the model bench is not built); extracted-layout
@@ -62,11 +62,11 @@ this commit's circuits); limits are the plan's block budgets.
 
 | Block: figure (deck) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| pump: ramp to 6.3 V, open loop, 20 pF + 11 uA (pump_ramp) | 1.34 us | 2.19 us | 0.99 us | <= 2.2 us at ss |
-| pump: MS1-MS4 / MS5 gate drive while transferring (pump_ramp) | 2.90-2.99 / 1.87 V | 2.41-2.53 / 1.43 V | 3.31-3.38 / 2.37 V | MS5 on (R1) |
-| pump: reverse charge per cycle, share of forward (pump_ramp) | 8.8-20.0 % | 7.7-18.1 % | 9.0-20.3 % | <= 5 % (not met) |
-| pump: worst well forward bias (pump_ramp) | 1.57 V | 1.45 V | 1.51 V | <= 0.3 V (not met) |
-| pump: worst MIM voltage up to VOUT = 6.7 V (pump_ramp) | 4.03 V | 3.99 V | 3.98 V | <= 5.0 V |
+| pump: ramp to 6.3 V, open loop, 20 pF + 11 uA (pump_ramp) | 1.36 us | 2.31 us | 0.99 us | <= 2.2 us at ss |
+| pump: MS1-MS4 / MS5 gate drive while transferring (pump_ramp) | 2.87-2.98 / 1.86 V | 2.35-2.48 / 1.34 V | 3.30-3.38 / 2.38 V | MS5 on (R1) |
+| pump: reverse charge per cycle, share of forward (pump_ramp) | 7.6-20.7 % | 5.6-18.5 % | 8.3-20.6 % | <= 5 % (not met) |
+| pump: worst well forward bias, whole run / last 300 ns (pump_ramp) | 1.26 / 0.78 V | 1.24 / 0.85 V | 1.13 / 0.86 V | <= 0.3 V (not met) |
+| pump: worst MIM voltage up to VOUT = 6.7 V (pump_ramp) | 4.03 V | 3.99 V | 3.96 V | <= 5.0 V |
 | clkgen: dead time, rise / fall (clkgen) | 0.41 / 0.41 ns | 0.67 / 0.67 ns | 0.37 / 0.37 ns | 0.2-1 ns |
 | clkgen: driver edge 10-90 %, slower edge (clkgen) | 0.70 ns | 0.87 ns | 0.81 ns | <= 1 ns at ss |
 | clkgen: power-down current, GCLK toggling (clkgen_pd) | 0.0014 uA | 0.0014 uA | 0.065 uA | <= 0.8 uA at ff 125 C |

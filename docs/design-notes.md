@@ -71,8 +71,8 @@ falls, N(k-1) and N(k+1) drop by alpha*VDD while Nk stays; Gk follows N(k+1)
 down through MPk, and MNk turns on only once N(k-1) has fallen by a
 threshold, so for a fraction of a ns MSk has ~2 V of gate drive and
 ~alpha*VDD of Vds backwards. The reverse charge grows with W. Fix: W = 4, the
-best of the sweep. Still open: reverse charge is 8-20 % of forward (pump
-block bench, last four cycles of the ramp, all corners) against the 5 %
+best of the sweep. Still open: reverse charge is 5.6-20.7 % of forward (pump
+block bench, last four cycles of the ramp, all corners, after W1's second attempt) against the 5 %
 budget; removing it takes a gate control that resolves before the edge (an
 early phase from jb_clkgen, a four-phase scheme). A level-shifted pair input
 (Xk ~ Nk + Vt through a clamp diode, a MIM and a res_xhigh_po charger) cut
@@ -117,6 +117,29 @@ each NWk to N(k+1) (on the same clock as N(k-1), so the well follows both
 edges) with the selectors setting its DC level, the same for the p-wells from
 their lower node, and discharge devices that put no bare n+ in the substrate
 on a node that dips.
+Attempts on W1 so far (each with its figure):
+1. MIMs from each NWk to N(k+1) (1 pF) and from each PWk to N(k-1) (0.3 pF),
+   with diodes from VIN to N2-N5: the transient stalled at the first clock
+   edge (~111 ns, pump block bench, tt; the NW coupling alone too, cause not
+   found). The PW coupling is also of the wrong phase under load (at the
+   start of a transfer Nk sits below N(k-1)'s high level, so the coupled
+   p-well overshoots Nk). Dropped.
+2. Wider n-well selectors: the N(k+1)-side device MWDk 0.42 -> 16 um (its
+   gate N(k-1) sits ~2 alpha VDD below, so it conducts in both phases and the
+   well follows N(k+1) through the channel), MWCk 0.42 -> 2 um. Stress bench
+   at ff (whole IP, schematic): rating_ratio 4.85 -> 3.71, well_fwd_v 1.45 ->
+   1.11 V; in regulation the N(k+1) p+ over NWk fell from 1.19-1.37 V to
+   0.49-0.88 V. The cost: the well now swings with N(k+1), ~0.14 pF more on
+   each node: ramp at ss 2.31 -> 2.46 us (ramp bench, whole IP). Kept. Tried
+   on the way and reverted: W = 4 (still 0.8-1.1 V in steady state at tt);
+   MWDk gated by Nk (ss ramp 2.44 us: the well emptied into N(k-1) every
+   cycle); a peak-hold well (ss ramp 2.61 us, 0.97 V); p-well selectors at
+   W = 2 (stalled at 110 ns with the junction diodes in, cause not found).
+Left (block bench, last 300 ns at tt): stage 1, whose n-well selector is
+gated by the DC node VIN (G1 0.75 V, N2 0.67 V over NW1); PW1 0.75 V over
+N1 and PW6 0.78 V over N5; the start-up and re-enable dead band (1.1-1.2 V);
+the MX substrate dips (0.85-0.9 V), which have to be prevented rather than
+clamped (a clamp would sink milliamps at 0.3 V).
 
 ## jb_clkgen
 
