@@ -94,6 +94,8 @@ CWN1 N1 VSS 10f $ wire est.
 CWG1 G1 VSS 3f $ wire est.
 
 * ---- stage 2: N1 -> N2, C2 on CKB ----------------------------------------
+* MS, MN, MP, MD and the well selectors sized as stage 1, for the reasons given
+* there: each stage moves the same charge per cycle with the same swings
 XMS2 N1 G2 N2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN2 G2 N2 N1 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 G2 N2 N3 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -108,6 +110,8 @@ CWN2 N2 VSS 10f $ wire est.
 CWG2 G2 VSS 3f $ wire est.
 
 * ---- stage 3: N2 -> N3, C3 on CKA ----------------------------------------
+* MS, MN, MP, MD and the well selectors sized as stage 1, for the reasons given
+* there: each stage moves the same charge per cycle with the same swings
 XMS3 N2 G3 N3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN3 G3 N3 N2 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP3 G3 N3 N4 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -123,6 +127,8 @@ CWN3 N3 VSS 10f $ wire est.
 CWG3 G3 VSS 3f $ wire est.
 
 * ---- stage 4: N3 -> N4, C4 on CKB (series pair) --------------------------
+* MS, MN, MP, MD and the well selectors sized as stage 1, for the reasons given
+* there: each stage moves the same charge per cycle with the same swings
 XMS4 N3 G4 N4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN4 G4 N4 N3 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP4 G4 N4 N5 NW4 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -144,6 +150,8 @@ CWN4 N4 VSS 10f $ wire est.
 CWG4 G4 VSS 3f $ wire est.
 
 * ---- stage 5: N4 -> N5, C5 on CKA (series pair); MP5's high rail N6 ------
+* MS, MN, MP, MD and the well selectors sized as stage 1, for the reasons given
+* there: each stage moves the same charge per cycle with the same swings
 XMS5 N4 G5 N5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMN5 G5 N5 N4 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP5 G5 N5 N6 NW5 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42

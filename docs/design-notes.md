@@ -232,3 +232,32 @@ tail, hysteresis current scaled with it: 14.4/14.8 ns; supply 45 -> 52.6 uA.
 the input pair's gain moves with process and temperature: the ss-to-ff spread
 is 2.73x, and the 3-8 mV window allows 2.67x. Planned fix: a hysteresis
 current that tracks the input pair (a replica of its gm).
+
+## jb_ctrl, its bench and its flow
+
+**L1. OpenSTA infers no gating check on the EN AND gate.** It infers one only
+where the gated clock reaches a register, and GCLK leaves the block; the
+first SDC claimed such a check. Fix: flow/constraint.sdc times EN only through
+DIS and CEN, and logic/tb_jb_ctrl.sv counts every GCLK phase that an EN edge
+cuts (reported as information: 51 of its 104 EN edges; review table L1).
+
+**L2. The flow picked a delay cell for the port buffers.** buffer_ports chose
+clkdlybuf4s15_1, which added 0.4 ns to GCLK. Fix: BUFFER_PORTS_ARGS =
+-buffer_cell sky130_fd_sc_hd__buf_2 (flow/config.mk).
+
+**L3. A bad SDC line only warned.** With an unknown clock name OpenSTA warned
+(STA-0138) and dropped the line; the fast setup slack went from 5.2 to
+19.8 ns and the flow still passed. Fix: flow/run.sh fails on any warning or
+error in its openroad sessions.
+
+**L4. Icarus's $isunknown on a concatenation.** `$isunknown({GCLK,DIS,CEN})`
+returned 1 for the known value 3'b010 (Icarus 13), so the bench failed the
+real design. Fix: one call per signal.
+
+**L5. The reset test missed an output stuck at X.** It checked only on output
+changes, so an X output with no events went unseen until EN rose. Fix: it
+samples at every CLK edge too, and counts each X episode once.
+
+**L6. The settle band had no margin.** The model's worst droop (6.4584 V) was
+0.2 mV from the bench's lower bound. Fix: the droop allowance includes 1 ns
+for the model's integration step.
