@@ -20,6 +20,8 @@
 *   NWk (k=1..5): n-well of MPk and the two n-well selectors, tied to the
 *       deep n-well under the whole stage, switched to max(N(k-1), N(k+1)).
 *       Drawn estimate: deep n-well 300 um^2, perimeter 70 um
+*       (made for 0.42 um selectors; the 16 um MWDk add roughly 40 um^2 of
+*       n-well and diffusion, not yet in these areas or in javboost.sp)
 *       (p-well PWk above it as given; n-well ring 50 um^2).
 *   PW6: p-well of the bootstrap diode MB6 and its selectors, switched to
 *       min(N5, N6), inside stage 5's deep n-well (NW5).
@@ -120,7 +122,7 @@ XMWA3 N2 N3 PW3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 XMWB3 N3 N2 PW3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMWC3 N2 N4 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWD3 N4 N2 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* C3 sees at most ~4.7 V (ff, regulating): one MIM
+* C3 sees at most 4.1 V (stress bench, ff, schematic; 0.82 of 5.0 V): one MIM
 XC3 N3 CKA sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
 CBP3 CKA VSS 29f $ MIM bottom plate to substrate
 CWN3 N3 VSS 10f $ wire est.

@@ -57,8 +57,8 @@ the whole sign-off run named above.
 
 ## Blocks (block benches, schematic)
 
-From `make blocks` (tools/blockrun on each deck in benches/blocks/, schematic,
-this commit's circuits); limits are the plan's block budgets.
+From tools/blockrun on each deck in benches/blocks/ (`make blocks`; the pump
+rows rerun alone after the last pump change), schematic, this commit's circuits; limits are the plan's block budgets.
 
 | Block: figure (deck) | tt | ss | ff | Budget |
 |---|---|---|---|---|
