@@ -52,15 +52,15 @@ blocks: logic
 	done; done
 	cat build/blocks/results.txt
 
-# docs/plots/: the datasheet's curves, drawn from the raw files of the last
+# doc/plots/: the datasheet's curves, drawn from the raw files of the last
 # whole sign-off run (make signoff, or CI's) in RUN
 RUN ?= build/signoff/javboost/spec
 plots: pydeps
-	mkdir -p docs/plots
-	$(PYTHON) tools/plot.py vout docs/plots/regulate.png "regulate bench (ramp, then 2 us at 10 uA), schematic" \
+	mkdir -p doc/plots
+	$(PYTHON) tools/plot.py vout doc/plots/regulate.png "regulate bench (ramp, then 2 us at 10 uA), schematic" \
 	  $(RUN)/regulate/tt/regulate.raw:tt $(RUN)/regulate/ss/regulate.raw:ss $(RUN)/regulate/ff/regulate.raw:ff
-	$(PYTHON) tools/plot.py vout docs/plots/disable.png "disable bench, tt, schematic" $(RUN)/disable/tt/disable.raw
-	$(PYTHON) tools/plot.py vout docs/plots/restart.png "restart bench, tt, schematic" $(RUN)/restart/tt/restart.raw
+	$(PYTHON) tools/plot.py vout doc/plots/disable.png "disable bench, tt, schematic" $(RUN)/disable/tt/disable.raw
+	$(PYTHON) tools/plot.py vout doc/plots/restart.png "restart bench, tt, schematic" $(RUN)/restart/tt/restart.raw
 
 test: pydeps
 	$(PYTHON) -m pytest -q tests

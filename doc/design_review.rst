@@ -1,40 +1,245 @@
-Design review: second reading of the plan
-=========================================
+Design review
+=============
 
-Two cases were raised by a second reading of the plan (issue 4), found by
-reading only. Each was checked with the shortest run that shows it; both
-held for the plan. The project's review table, with the first review's
-findings R1-R9, is docs/review.md.
+The table holds every review finding on javboost: R1-R9 from the review of
+the plan, R10-R14 from the review of the first cut, R15-R19 from the review
+of the well rework plan, cases 2.1 and 2.2 from the second reading of the
+plan, and L1 from the logic bench. The state is that of this commit. Severity
+is high where a locked row or a device rating fails, medium where a budget or
+the coverage of a row falls short and no row fails by itself, and low where
+nothing has yet been shown to fail.
 
-Case 1: the bootstrap node N6 after a disable
----------------------------------------------
+Whole-IP figures are from the last whole sign-off run (``signoff run
+signoff/javboost.toml`` as .ci/run calls it, schematic netlists), called the
+sign-off run below. Block figures are from ``tools/blockrun`` on the named
+deck of benches/blocks/, schematic netlists. Open rows stand in
+signoff/pending with their reason.
 
-In the plan N6 (MS5's high rail) has no discharge path but the midpoint
-resistors of its series MIM pair, so after a disable it keeps its charge
-while N5 and VOUT fall, and a restart 1 us later drives MS5 and MP5 past
-their 5.5 V gate rating. The stress bench ran only ramp, regulation and
-disable, so it could not see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
 
-What is done: jb_pump pulls N6 to VSS with the other nodes while EN is low
-(device MX6, sized for the same dV/dt as N5's pull-down so N6 follows N5
-down); benches/stress.sp now runs ramp, 2 us of regulation, 1 us of disable
-and a re-enable with 2 us more, at ff, and javboost/measure.py rates every
-g5v0d10v5 device and MIM over that whole run. Status: fixed. Over that run (ff, schematic, whole sign-off run of .ci/run) MS5, MP5 and MN5 stay at 0.45, 0.49 and 0.66 of their voltage ratings (the project's row restart_device_rating: 0.82 for the worst device of the run), and N6 falls with N5; their body junctions share the open forward-bias finding of case 2.
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - State
+   * - R1
+     - Ramp and 20 uA at ss: MS5's high rail is VOUT, so it gets no gate
+       drive and stage 5 loses a threshold.
+     - high
+     - Bootstrap node N6 on CKB, charged from N5, as MP5's high rail.
+     - pump_ramp.sp (vgs_ms1..5); rows ramp_3us, vout_20u_slow
+     - Met. MS5 has 1.34 V of gate drive at ss against 2.35-2.48 V for
+       MS1-MS4 (pump_ramp.sp, ss). Ramp 2.457 us at ss, 6.466 V (-40 C) and
+       6.459 V (125 C) at 20 uA (sign-off run).
+   * - R2
+     - Regulation at ff, ramp at ss: the output diode's body has no legal
+       tie (past its Vbs rating, forward, or 1.3 V of body effect).
+     - high
+     - Isolated p-well PWO over a deep n-well at VOUT, pulled only down to
+       N5 (design note O3).
+     - stress bench; rows rating_ff, ramp_3us
+     - Open. Ramp met at every corner (sign-off run). PWO sits 0.39 V
+       forward against N5 at ss in output.sp (design note O3), and
+       rating_ff is open with the pump's wells.
+   * - R3
+     - Ramp at ss: the plan's budget left out the output diode, the load
+       drop and the nodes' own capacitance.
+     - high
+     - 3.6 pF stages and start-up diodes at W = 4 (design note A6).
+     - rows ramp_3us, model_ramp_agree
+     - Row met: 2.457 us at ss (sign-off run). The plan's 2.2 us schematic
+       budget is missed by 0.26 us, 0.15 us of it from the wide n-well
+       selectors (design note W1). model_ramp_agree is open: the model is
+       not built.
+   * - R4
+     - First crossing into regulation: a speed-up capacitor of tens of fF
+       leaves the tap 0.2-1 us behind VOUT, so the window holds no skip
+       cycle.
+     - high
+     - Capacitive divider on both arms in the ratio of the resistor units,
+       53/12 units (design note D1).
+     - divider.sp (lag_ns, ratio_flat_pct); rows ripple, main_all
+     - Met. The tap leads a 5 V/us ramp by 9.4 ns at tt, 9.5 ns at ff and
+       10.2 ns at ss, 0.2 ns past the 10 ns budget; the ratio is 4.3 % high
+       at 40 MHz (divider.sp, tt, ss, ff). Ripple 75.7-144.5 mV and mean
+       6.472-6.497 V at every corner (sign-off run).
+   * - R5
+     - Every corner and cycle: with CKA equal to CKB each switch conducts
+       backwards.
+     - high
+     - Ratioed pairs, dead time 0.2-1 ns, clocks parked with CKA unequal to
+       CKB.
+     - clkgen.sp (dead time); pump_ramp.sp (rev_pct_1..5); ramp and ripple
+       rows
+     - Open. Dead time 0.37-0.67 ns (clkgen.sp, tt, ss, ff). Reverse charge
+       is 5.6-20.7 % of forward against 5 % (pump_ramp.sp, all corners,
+       design note A5). Ramp and ripple rows met (sign-off run).
+   * - R6
+     - Start-up, bursts, disable and power-down at 125 C: forward well
+       junctions and a power-down path through the chain.
+     - high
+     - Well selectors, start-up diodes, the EN input switch, the kit's
+       junction diodes at drawn area in javboost.sp.
+     - stress bench (well_fwd_v); rows powerdown_125c, rating_ff,
+       well_forward
+     - Open. Power-down 0.017-0.120 uA at 125 C with the junction diodes in
+       (sign-off run). Well forward bias 1.11 V at ff (stress bench, sign-off
+       run); rows rating_ff and well_forward in signoff/pending.
+   * - R7
+     - powerdown_125c at ff: a kit buffer toggling on the measured supply
+       adds 0.7-0.95 uA.
+     - medium
+     - The bench's CLK and EN buffers run from their own supply VBUF; the
+       figure is i(vdd) alone.
+     - benches/fixture.inc; row powerdown_125c
+     - Met: 0.120 uA at ff 125 C (sign-off run).
+   * - R8
+     - Disable at ss, ratings at ff: the discharge switch's level shifter
+       has no rail.
+     - high
+     - Thick-oxide inverters on VDD drive the discharge switch (jb_output).
+     - rows disable_2us, rating_ff
+     - Met. Below 0.5 V in 0.159-0.238 us; the discharge switch reaches
+       0.63 of its rating (sign-off run, stress bench at ff).
+   * - R9
+     - Regulation at ff and at ss -40 C: C4 passes the MIM rating, and a
+       series pair's midpoint floats.
+     - high
+     - C4, C5, C6 and the divider's upper capacitor as series pairs with a
+       res_xhigh_po path at each midpoint.
+     - stress bench; row rating_ff; the ss crossing (R14)
+     - Met at ff: worst MIM 4.1 V (C3, 0.82 of 5.0 V), series pairs C4
+       2.6 V, C5 3.1 V, C6 3.4 V per MIM (sign-off run, stress bench). The
+       ss -40 C crossing has not been run.
+   * - R10
+     - Regulation at ff, every edge: each p-well is coupled up while its
+       lower node falls (0.59-0.62 V forward, PWO 0.48 V).
+     - high
+     - P-well selectors with Ron*C well under the edge (pump rework).
+     - rows well_forward, rating_ff
+     - Open: the pump's wells are being reworked (signoff/pending
+       rating_ff, well_forward).
+   * - R11
+     - Regulation at ff, rising edges: the n-wells lag N(k+1), whose p+
+       forwards by 0.49-0.85 V.
+     - high
+     - No p+ at a pump node in a swinging n-well, or an n-well that follows
+       its node's edges (pump rework).
+     - rows well_forward, rating_ff
+     - Open: pump rework (signoff/pending rating_ff, well_forward).
+   * - R12
+     - First 0.5 us after each EN rise: the selectors' dead band forwards
+       p+ by 1.0-1.11 V, and N2-N5 dip to -0.7 to -0.9 V.
+     - high
+     - Nodes and wells brought up from VIN before the first clock edge
+       (pump rework).
+     - row well_forward over ramp and restart
+     - Open: pump rework (signoff/pending rating_ff, well_forward).
+   * - R13
+     - tt and ss: forward bias as bad as at ff (1.24-1.26 V in the pump
+       block bench) is gated at ff only; the stress bench saves every node.
+     - medium
+     - Row well_forward at tt, ss and ff; the stress bench saves only the
+       nodes of rated devices.
+     - row well_forward
+     - Open: the row still runs at ff only (signoff/pending well_forward).
+   * - R14
+     - ss 1.62 V -40 C with passives high, ff 1.62 V 125 C: the ratings are
+       not run at the crossings.
+     - medium
+     - Each block's shortest bench and the stress bench at the crossings,
+       outside CI, with the results recorded.
+     - ``make crossings``
+     - Open: the target is being built; no crossing has been run.
+   * - R15
+     - EN rises with GCLK held low: CKB still rises, and its first fall
+       takes N2 and N4 to -0.9 and -1.1 V at ff.
+     - high
+     - A diode-connected g5v0d10v5 from VIN to each of N2-N6 (pump rework).
+     - row well_forward over start and restart
+     - Open: pump rework (signoff/pending rating_ff, well_forward).
+   * - R16
+     - powerdown_125c at ff: a synchroniser on the free-running CLK draws
+       about 1 uA a flop.
+     - high
+     - Nothing in the logic toggles with CLK while EN is low; any fix of L1
+       is static while EN is low.
+     - row powerdown_125c
+     - Open, for the logic work. The present jb_ctrl has no flop on CLK
+       and the row is met (0.120 uA at ff, sign-off run).
+   * - R17
+     - Ramp at every corner: the stage-gain equation alone gives 1.84,
+       1.16 and 0.83 us against 2.46, 1.46 and 1.06 us at ss, tt and ff.
+     - high
+     - The model steps the start-up diodes and the pairs' turn-on, and fits
+       a transfer efficiency and reverse-charge fraction per corner.
+     - row model_ramp_agree
+     - Open, for the model work: the model is not built (signoff/pending).
+   * - R18
+     - PWk's target moves at both edges, so no node for the deep n-well
+       removes the coupling.
+     - high
+     - Deep n-well on N(k-1)'s phase, the p-well held by a selector of
+       about 2 um gated by the rising node (pump rework).
+     - row well_forward
+     - Open: pump rework (signoff/pending rating_ff, well_forward).
+   * - R19
+     - ss, each fall of N(k+1): an n-well tied to N(k+1) forwards MPk's
+       drain by about 0.5 V; a new well has no substrate junction.
+     - high
+     - An early phase from jb_clkgen turns MSk off before the edge; every
+       well's substrate junction is instanced at drawn area.
+     - row well_forward; pump_ramp.sp (rev_pct_1..5)
+     - Open: pump rework (signoff/pending rating_ff, well_forward).
+   * - 2.1
+     - Restart 1 us after a disable: N6 keeps its charge and drives MS5
+       and MP5 past their 5.5 V gate rating.
+     - high
+     - MX6 pulls N6 to VSS with the other nodes while EN is low, sized for
+       N5's dV/dt.
+     - stress bench (regulation, disable, re-enable); row
+       restart_device_rating
+     - Met. MS5, MP5 and MN5 reach 0.45, 0.49 and 0.66 of their ratings,
+       the worst device 0.82 (sign-off run, stress bench at ff).
+   * - 2.2
+     - Start-up and every edge: the selectors' dead band forwards
+       junctions, and the MOSFET models carry no vertical bipolar.
+     - high
+     - The stress bench counts every junction's forward bias against
+       0.3 V; wider n-well selectors (design note W1).
+     - rows rating_ff, well_forward
+     - Open. 1.11 V forward, rating_ratio 3.71 (sign-off run, stress bench
+       at ff); design note W1.
+   * - L1
+     - An EN edge while CLK is high cuts a short GCLK phase, because EN is
+       an AND ahead of the clock gate.
+     - low
+     - None yet: not shown harmful. R16 asks for it to be shown on the
+       clkgen bench at every corner first.
+     - logic/tb_jb_ctrl.sv counts such phases (51 of its 104 EN edges)
+     - Open, for the logic work.
 
-Case 2: the dead band of the cross-coupled well selectors
----------------------------------------------------------
+Cases of the second reading
+---------------------------
 
-A selector of two cross-coupled devices switches its well to the higher (or
-lower) of two nodes only once they differ by a threshold; while they move
-together the well is left behind and a MOSFET junction charges it, forward.
-ngspice's MOSFET models carry those junctions but not the vertical bipolar
-they form, so the ramp rows alone do not show the loss.
+Case 2.1 was found by reading: in the plan N6 has no discharge path but the
+midpoint resistors of its series MIM pair, so it stays charged while N5 and
+VOUT fall. The stress bench then ran only ramp, regulation and disable, so it
+could not show the restart. It now runs ramp, 2 us of regulation, 1 us of
+disable and a re-enable with 2 us more, and javboost/measure.py rates every
+g5v0d10v5 device and MIM over that whole run.
 
-What is done: the stress bench counts the worst forward bias of every
-MOSFET body junction and every well diode against its 0.3 V limit inside
-rating_ratio, so a well left behind fails the rating row. Seen at ff
-(benches/stress.sp, schematic): first rating_ratio 4.85, a junction forward by 1.45 V: an n-well selector's p+ at N(k+1) ahead of its deep n-well, on every clock edge in regulation as well as at start-up. With wider n-well selectors, 3.71 and 1.11 V (0.49-0.88 V in regulation). Still open, and listed in signoff/pending under rating_ff and the project's row well_forward; the causes, attempts and what is left are design note W1. Found on the way: the output
-diode's selector had the same dead band over its whole operating range (N5
-swings only about a threshold either side of VOUT) and with a coupling
-capacitor pumped its p-well 0.78 V above VOUT every cycle; it is now a
-one-sided pull-down (docs/design-notes.md, O3).
+Case 2.2 holds because ngspice's MOSFET models carry the well junctions but
+not the vertical bipolar they form, so the ramp rows alone do not show the
+loss. The first rating_ratio was 4.85, with a junction forward by 1.45 V
+(stress bench, ff, schematic). While tracing it, the output diode's selector was found to have the
+same dead band over its whole range; PWO is now pulled only down to N5
+(design note O3).
+
+Review of the well scheme
+-------------------------
+
+The findings of the review of the reworked well scheme follow.

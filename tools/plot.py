@@ -4,7 +4,7 @@
     tools/plot.py vout OUT.png TITLE RAW[:LABEL] [RAW[:LABEL] ...]
 
 VOUT against time for each raw file (EN too, when only one is given), with
-the specification's 6.3 V and 6.7 V lines. The PNGs in docs/plots/ are made
+the specification's 6.3 V and 6.7 V lines. The PNGs in doc/plots/ are made
 by this script (`make plots`); each plot's title names its bench, corners and
 netlist.
 """

@@ -26,8 +26,8 @@ jb_output.sp, jb_divider.sp, jb_comparator.sp (hand-written SPICE on the
 kit's devices), logic/jb_ctrl.sv (SystemVerilog, synthesised by Yosys onto
 sky130_fd_sc_hd and simulated as the kit's transistor netlists). The plan of
 record, requirements and review are the project's steering documents; the
-project's own review table is docs/review.md and its design failures are in
-docs/design-notes.md.
+project's own review table is doc/design_review.rst and its design failures
+are in doc/design-notes.md.
 
 ## Results
 
@@ -60,10 +60,10 @@ schematic only. Corners (signoff/javboost.limits.toml): tt 1.8 V 27 C; ss
 
 Figures in brackets are printed at corners their row does not name. What is
 not met or not built, and why, is in signoff/pending. The curves are in
-docs/datasheet.md (docs/plots/, drawn by `make plots` from that run's raw
+doc/datasheet.md (doc/plots/, drawn by `make plots` from that run's raw
 files).
 
-![VOUT in the regulate bench at tt, ss and ff](docs/plots/regulate.png)
+![VOUT in the regulate bench at tt, ss and ff](doc/plots/regulate.png)
 
 ## Sign-off
 
@@ -96,4 +96,4 @@ circuit/ (SPICE, one block a file, top javboost.sp), logic/ (SystemVerilog,
 synthesis script), benches/ (whole-IP ngspice decks and their shared
 fixture; benches/blocks/ the block benches), javboost/measure.py (reads the
 raw files, prints the figures), tools/ (block bench runner, logic netlister,
-plots), tests/ (known-waveform tests of measure.py), signoff/, docs/.
+plots), tests/ (known-waveform tests of measure.py), signoff/, doc/.
