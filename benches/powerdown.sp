@@ -1,7 +1,8 @@
-javboost powerdown: EN low, clock running; supply current over the last 0.5 us (20 whole clock periods)
+javboost powerdown bench
 .param iload=10u
 .include $ROOT/circuit/javboost.sp
 .include $ROOT/benches/fixture.inc
+* EN held low with the clock running
 ven ENR 0 0
 .save v(vout) v(en) i(vdd) v(tm)
 .control

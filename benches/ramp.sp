@@ -1,4 +1,4 @@
-javboost ramp: EN rises at 100 ns; the run ends 10 ns after VOUT first reaches 6.3 V, or 3 us after enable
+javboost ramp bench
 .param iload=10u
 .include $ROOT/circuit/javboost.sp
 .include $ROOT/benches/fixture.inc
@@ -7,6 +7,7 @@ ven ENR 0 pwl(0 0 100n 0 100.1n {vdd})
 .control
 set num_threads=1
 set filetype=binary
+* 10 ns past the 6.3 V crossing, or 3 us after enable
 stop when v(tm) > 0.01
 tran 100p 3.1u
 write ramp.raw

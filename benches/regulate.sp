@@ -1,4 +1,4 @@
-javboost regulate: the ramp (EN rises at 100 ns), then 2 us from the 6.3 V crossing at 10u; figures over the whole skip cycles of the last 1.5 us
+javboost regulate bench
 .param iload=10u
 .include $ROOT/circuit/javboost.sp
 .include $ROOT/benches/fixture.inc
@@ -7,7 +7,7 @@ ven ENR 0 pwl(0 0 100n 0 100.1n {vdd})
 .control
 set num_threads=1
 set filetype=binary
-* 2 us after the crossing; if the ramp never crosses, the run ends at 5.1 us
+* 2 us past the 6.3 V crossing, or 5.1 us if VOUT never gets there
 stop when v(tm) > 2
 tran 100p 5.1u
 write regulate.raw

@@ -1,10 +1,10 @@
-javboost restart: the ramp, 0.5 us more, EN low for 1 us, EN high again; the run ends 10 ns after the second 6.3 V crossing
+javboost restart bench
 .param iload=10u
 .include $ROOT/circuit/javboost.sp
 .include $ROOT/benches/fixture.inc
 * EN high from 100 ns, low from 0.5 us to 1.5 us after the first crossing
 ben ENR 0 v = (time > 100n && (v(TM) < 0.5 || v(TM) > 1.5)) ? {vdd} : 0
-* second crossing: VOUT back above 6.3 V after the re-enable
+* second crossing, which ends the run
 bflag2 0 FLAG2 i = (v(TM) > 1.5 && v(VOUT) > 6.3 && v(FLAG2) < 1) ? 1m : 0
 cflag2 FLAG2 0 1p
 rflag2 FLAG2 0 1g

@@ -1,46 +1,12 @@
-* jb_divider -- VOUT sense divider for javboost's regulation loop.
-*   FB = VOUT * NL/(NU+NL): res_xhigh_po string of equal units, plus a MIM
-*   capacitive divider on both arms in the same ratio (speed-up, R4).
-* Ports: VOUT FB VSS
-*
-* Resistor unit: sky130_fd_pr__res_xhigh_po w=1.2 l=57.42 (um):
-*   2000 ohm/sq * (57.42-0.059)/(1.2-0.056) + 2 heads (2 x 72 ohm) = 100.4 kohm.
-*   NU = 53 units VOUT->FB, NL = 12 units FB->VSS: 65 units, 6.53 Mohm,
-*   1.00 uA at 6.5 V. sub pins at VSS.
-*   Why 64 long units and not 128 short ones: the kit's res_xhigh_po is a
-*   voltage-dependent behavioural resistor, and 136 of them took 80 % of a
-*   whole-IP transient (28.9 s against 6.3 s for 200 ns at tt, regulate deck);
-*   matching depends on each arm's area, not on the count (below).
-* Ratio: VOUT/FB = (NU+NL)/NL = 65/12 = 5.417; trip (FB = 1.2 V) at
-*   VOUT = 1.2 * 5.417 = 6.50 V. The count: at 52/12 (trip 6.40 V) the
-*   regulated mean was 6.382 V (regulate bench, tt, schematic), so one unit
-*   more puts the mean near 6.48 V, the middle of 6.3-6.7 V less the burst
-*   term that lifts the mean at ff.
-*   One upper unit moves the trip by 1.2/NL = 100 mV: to move it, add or
-*   remove RU units (MID stays near unit NU/2) and keep C_low/C_up_eff = NU/NL
-*   (26.5 lower units per 12+12 upper at 53/12).
-* Matching (kit: 4.64 %/sqrt(W*L um^2) per unit, heads negligible):
-*   unit 68.9 um^2 -> 0.559 %; upper arm 0.559/sqrt(52) = 0.077 %,
-*   lower arm 0.559/sqrt(12) = 0.161 %; ratio FB/VOUT:
-*   (NU/(NU+NL)) * sqrt(0.077^2+0.161^2) = 0.815 * 0.179 = 0.146 % sigma,
-*   0.44 % 3 sigma (limit 0.5 %). Width 1.2 rather than 1.41: the string's
-*   poly-substrate capacitance (0.106 fF/um^2, ~0.4 pF on the upper arm) is
-*   what the MIM divider has to swamp, and it scales with W^2 at fixed R.
-*   Every unit is its own instance (no m=): its own mismatch draw.
-* Speed-up: MIM unit sky130_fd_pr__cap_mim_m3_1 w=l=12.76 (um):
-*   2 fF/um^2 * (12.76+0.15)^2 = 333 fF.
-*   Upper: two banks in series (VOUT-MID, MID-FB), 12 units each = 4.0 pF,
-*   2.0 pF effective (5x the upper string's own capacitance); each bank sees
-*   (VOUT-FB)/2 <= 2.8 V (rating 5.0 V). MID is held by the string's tap
-*   after unit 27 of 53, within 1 % of the capacitive midpoint: DC path.
-*   Lower: C_low/C_up = NU/NL = 4.417 -> 8.83 pF = 26.5 units, less the
-*   comparator's input capacitance and less the strings' poly-substrate
-*   capacitance as the tap sees it between 0.1 and 2 MHz (where a 5 V/us
-*   ramp lives): 23 full units plus a 1.37-unit trim (CLT), set in the AC sweep
-*   of benches/blocks/divider.sp.
-* With VOUT at 0 V every node is at 0 V: no switch, no current.
 .subckt jb_divider VOUT FB VSS
-* --- upper string: 53 units VOUT -> FB, tap MID after unit 27
+* fb = vout * 12/65, so the comparator's 1.2 V trip sits at vout = 6.50 V.
+* each 100 kohm unit is long because every res_xhigh_po instance is slow to
+* simulate. w = 1.2 keeps the string's substrate capacitance low, since the
+* mim divider must swamp it. a unit of 68.9 um^2 gives 0.56 % mismatch
+* (kit: 4.64 % um), so 0.44 % on the ratio at 3 sigma. every unit is its own
+* instance and draws its own mismatch.
+
+* upper string, 53 units, tap mid after unit 27
 XRU1 VOUT NU1 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRU2 NU1 NU2 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRU3 NU2 NU3 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
@@ -94,7 +60,8 @@ XRU50 NU49 NU50 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRU51 NU50 NU51 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRU52 NU51 NU52 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRU53 NU52 FB VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
-* --- lower string: 12 units FB -> VSS
+
+* lower string, 12 units
 XRL1 FB NL1 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRL2 NL1 NL2 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRL3 NL2 NL3 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
@@ -107,7 +74,11 @@ XRL9 NL8 NL9 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRL10 NL9 NL10 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRL11 NL10 NL11 VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
 XRL12 NL11 VSS VSS sky130_fd_pr__res_xhigh_po w=1.2 l=57.42
-* --- upper capacitor, bank A (VOUT-MID), 12 units
+
+* upper capacitor, two banks of 12 in series, 2 pF in all, so that neither
+* bank sees more than 2.8 V. mid takes its dc level from the string's tap,
+* within 1 % of the capacitive midpoint.
+* bank vout to mid
 XCA1 VOUT MID sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCA2 VOUT MID sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCA3 VOUT MID sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
@@ -120,7 +91,7 @@ XCA9 VOUT MID sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCA10 VOUT MID sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCA11 VOUT MID sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCA12 VOUT MID sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
-* --- upper capacitor, bank B (MID-FB), 12 units
+* bank mid to fb
 XCB1 MID FB sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCB2 MID FB sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCB3 MID FB sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
@@ -133,8 +104,10 @@ XCB9 MID FB sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCB10 MID FB sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCB11 MID FB sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCB12 MID FB sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
-* --- lower capacitor: 23 units + trim unit CLT (1.37 units, 456 fF): 26.5 units
-* less 2.1 units of comparator input and string capacitance (tt AC sweep)
+
+* lower capacitor, 26.5 units for the 53/12 ratio less the comparator's input
+* and the strings' own capacitance. xclt (1.37 units) is the trim, set on the
+* 0.1 to 1 MHz plateau of benches/blocks/divider.sp at tt.
 XCL1 FB VSS sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCL2 FB VSS sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76
 XCL3 FB VSS sky130_fd_pr__cap_mim_m3_1 w=12.76 l=12.76

@@ -1,31 +1,13 @@
 #!/usr/bin/env python3
-"""Figures of the javboost benches, read from the ngspice raw file a deck wrote.
+"""Figures of the javboost benches, read from the raw file a deck wrote.
 
     python3 javboost/measure.py BENCH [RAWFILE]
 
 BENCH is one of ramp, regulate, load20, disable, powerdown, restart, stress.
-RAWFILE defaults to $SIGNOFF_DIR/BENCH.raw. Figures are printed as
-`name = value`, the way signoff reads them; a figure that cannot be measured
-(no crossing, no skip cycle, a short run) is not printed, and the reason goes
-to standard error, so its row fails rather than passing on a made-up number.
-A raw file that is truncated or garbled raises RawError (exit status 2).
-
-Definitions (architecture.md, "Benches and figures"):
-  crossing  first rising crossing of VOUT through 6.3 V after EN's rising edge
-            at VDD/2, linearly interpolated between time points;
-  skip cycle from one burst start to the next, a burst start being a rising
-            GCLK edge after GCLK stayed low for more than 1.5 clock periods;
-            mean and ripple are taken over the whole skip cycles that lie in
-            the last 1.5 us of the run;
-  supply    the mean of -i(vdd), the IP's own supply, over the same span
-            (whole skip cycles in regulation, whole clock periods otherwise);
-  efficiency  mean(VOUT * I_load) / mean(VDD * I_DD) over that span;
-  stress    the worst share of rating over every g5v0d10v5 device and MIM in
-            the netlist (gate to source 5.5 V, the source being the lower
-            terminal of an NMOS and the higher of a PMOS; gate to drain and
-            drain to source 10.5 V; source to body 0 to -5.5 V; MIM plates
-            5.0 V), and the worst forward bias of any well junction, which
-            counts against its 0.3 V limit in rating_ratio too.
+RAWFILE defaults to $SIGNOFF_DIR/BENCH.raw. Each figure is printed as
+`name = value`. A figure that cannot be measured is not printed, and its
+reason goes to standard error, so that its row fails. A raw file that cannot
+be read whole exits with status 2.
 """
 import math
 import os
@@ -34,11 +16,11 @@ import sys
 
 import numpy as np
 
-VCROSS = 6.3        # V, the specification's crossing level
-VLOW = 0.5          # V, disable: output below this
+VCROSS = 6.3        # V
+VLOW = 0.5          # V
 TCLK = 25e-9        # s, 40 MHz
-WINDOW = 1.5e-6     # s, regulation window at the end of the run
-# Ratings (SKY130 device details, "5.0V/10.5V NMOS FET" and "MiM Capacitor")
+WINDOW = 1.5e-6     # s, at the end of the run
+# ratings, SKY130 device details ("5.0V/10.5V NMOS FET", "MiM Capacitor")
 VGS_MAX, VDS_MAX, VBS_MAX, VMIM_MAX, VFWD_MAX = 5.5, 10.5, 5.5, 5.0, 0.3
 
 
@@ -46,11 +28,10 @@ class RawError(Exception):
     """A raw file that cannot be read whole."""
 
 
-# ---------------------------------------------------------------- raw file
 def read_raw(path):
-    """Reads an ngspice raw file (binary or ASCII, real) into {name: list}.
+    """{name: array} of a real ngspice raw file, binary or ASCII.
 
-    Names are lower-case, with v(...) stripped from node voltages."""
+    Names are lower case, node voltages without v(...)."""
     with open(path, "rb") as f:
         data = f.read()
     head = {}
@@ -135,9 +116,8 @@ def vec(raw, *names):
     raise RawError(f"none of {names} in the raw file")
 
 
-# ---------------------------------------------------------------- waveforms
 def crossings(t, v, level, rising=True, after=0.0):
-    """Times where v crosses level in the given direction, after a time."""
+    """Times where v crosses level, linearly interpolated."""
     out = []
     for i in range(1, len(t)):
         if t[i] < after:
@@ -154,7 +134,7 @@ def first_crossing(t, v, level, rising=True, after=0.0):
 
 
 def mean_over(t, v, t0, t1):
-    """Time-weighted (trapezoidal) mean of v over [t0, t1]."""
+    """Trapezoidal mean of v over [t0, t1]."""
     if t1 <= t0:
         raise ValueError("empty span")
     area = 0.0
@@ -195,8 +175,8 @@ def burst_starts(t, gclk, vhalf, tclk=TCLK):
 
 
 def skip_span(t, gclk, vhalf, window=WINDOW):
-    """(t0, t1, n) for the whole skip cycles in the last `window` of the run;
-    None if fewer than two burst starts lie there."""
+    """(t0, t1, n) of the whole skip cycles in the last window of the run,
+    or None with fewer than two burst starts there."""
     tend = t[-1]
     starts = [s for s in burst_starts(t, gclk, vhalf) if s >= tend - window]
     if len(starts) < 2:
@@ -212,12 +192,12 @@ def whole_periods(t, tclk=TCLK, window=WINDOW):
     return t[-1] - n * tclk, t[-1], n
 
 
-# ---------------------------------------------------------------- figures
 def enable_edges(t, en, vdd):
     return crossings(t, en, vdd / 2, True), crossings(t, en, vdd / 2, False)
 
 
 def fig_ramp(raw, vdd):
+    """First rising 6.3 V crossing of VOUT after EN's rising edge."""
     t, vout, en = raw["time"], vec(raw, "vout"), vec(raw, "en")
     rises, _ = enable_edges(t, en, vdd)
     if not rises:
@@ -231,7 +211,7 @@ def fig_ramp(raw, vdd):
 
 
 def regulation(raw, vdd):
-    """Mean, ripple, supply current and load power over the whole skip cycles."""
+    """Mean, ripple and mean -i(vdd) over the whole skip cycles."""
     t, vout = raw["time"], vec(raw, "vout")
     gclk = vec(raw, "xdut.gclk", "gclk")
     idd = [-x for x in vec(raw, "i(vdd)", "vdd#branch")]
@@ -256,6 +236,7 @@ def fig_regulate(raw, vdd):
 
 
 def fig_load20(raw, vdd):
+    """Regulation figures and efficiency, mean(VOUT * Iload) / mean(VDD * IDD)."""
     out, span = regulation(raw, vdd)
     if span is None:
         return out
@@ -280,7 +261,7 @@ def fig_disable(raw, vdd):
         note("t_below_0v5_us: EN never falls (the ramp did not reach 6.3 V)")
         return {}
     tf = falls[0]
-    # the last downward crossing after which VOUT stays below 0.5 V
+    # the last fall through 0.5 V, with no rise after it
     down = crossings(t, vout, VLOW, False, after=tf)
     up = crossings(t, vout, VLOW, True, after=tf)
     if not down or (up and up[-1] > down[-1]):
@@ -315,7 +296,6 @@ def fig_restart(raw, vdd):
     return out
 
 
-# ---------------------------------------------------------------- stress
 KIT_DEVICES = {
     "sky130_fd_pr__nfet_g5v0d10v5": ("n5", 4),
     "sky130_fd_pr__pfet_g5v0d10v5": ("p5", 4),
@@ -396,7 +376,8 @@ def node_v(raw, node, npts):
 
 
 def stress(raw, devices):
-    """Worst share of rating and worst forward bias over the run."""
+    """Worst share of rating over every g5v0d10v5 device and MIM, and the
+    worst forward bias of a well junction, which counts against 0.3 V."""
     npts = len(raw["time"])
     worst = (0.0, "none")
     fwd = (-math.inf, "none")
@@ -412,9 +393,9 @@ def stress(raw, devices):
         sign = 1.0 if kind == "n5" else -1.0
         lo = np.minimum(d, s) if sign > 0 else np.maximum(d, s)
         hi = np.maximum(d, s) if sign > 0 else np.minimum(d, s)
-        # the source is the lower terminal of an NMOS, the higher of a PMOS:
-        # the gate may sit up to 5.5 V from it; from the other (drain) side,
-        # the drain-extended device's 10.5 V
+        # the source is the lower terminal of an NMOS and the higher of a
+        # PMOS. the gate is rated 5.5 V to it but 10.5 V to the drain, as the
+        # device is drain-extended.
         cand = [
             (float(np.max(np.abs(g - lo))) / VGS_MAX, f"{path} Vgs"),
             (float(np.max(np.abs(g - hi))) / VDS_MAX, f"{path} Vgd"),
@@ -439,7 +420,6 @@ def fig_stress(raw, vdd, netlists):
     return out
 
 
-# ---------------------------------------------------------------- main
 FIGURES = {
     "ramp": fig_ramp, "regulate": fig_regulate, "load20": fig_load20,
     "disable": fig_disable, "powerdown": fig_powerdown, "restart": fig_restart,

@@ -1,12 +1,10 @@
 #!/usr/bin/env python3
-"""Small PNG plots of bench raw files, for the README and the datasheet.
+"""VOUT of bench raw files against time, as a PNG.
 
     tools/plot.py vout OUT.png TITLE RAW[:LABEL] [RAW[:LABEL] ...]
 
-VOUT against time for each raw file (EN too, when only one is given), with
-the specification's 6.3 V and 6.7 V lines. The PNGs in doc/plots/ are made
-by this script (`make plots`); each plot's title names its bench, corners and
-netlist.
+EN is drawn too when only one raw file is given. The title must name the
+bench, the corners and the netlist.
 """
 import os
 import sys
@@ -28,6 +26,7 @@ def plot_vout(out, title, sources):
         ax.plot(t, vec(raw, "vout"), lw=0.8, label=f"VOUT {label}".strip())
         if len(sources) == 1 and "en" in raw:
             ax.plot(t, vec(raw, "en"), lw=0.8, label="EN")
+    # regulation window
     ax.axhline(6.3, color="grey", lw=0.5, ls="--")
     ax.axhline(6.7, color="grey", lw=0.5, ls="--")
     ax.set_xlabel("time (us)")

@@ -1,13 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the transistor-level SPICE netlist of a Yosys-mapped module.
+"""SPICE netlist of a Yosys-mapped module on the kit's sky130_fd_sc_hd cells.
 
     tools/sv2spice.py build/logic/jb_ctrl.json jb_ctrl "VDD VSS CLK EN CMP GCLK DIS CEN" OUT.spice
     tools/sv2spice.py --cells "sky130_fd_sc_hd__buf_2" OUT.spice   (kit cells alone, for benches)
 
-Each sky130_fd_sc_hd cell instance becomes an X line in the kit's own port
-order (from the kit's SPICE library), with VPWR/VPB on VDD and VGND/VNB on
-VSS; the kit's subcircuits of the cells used are copied after it, so the file
-stands alone. The output is generated: it says so in its first line.
+The kit's subcircuits of the cells used are copied into the output, so the
+file stands alone.
 """
 import json
 import os
@@ -18,7 +16,7 @@ SUPPLY = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 
 
 def kit_cells(path):
-    """name -> (ports, text of the .subckt ... .ends block)"""
+    """name -> (ports, .subckt block text)"""
     cells, cur, lines = {}, None, []
     with open(path) as f:
         for line in f:

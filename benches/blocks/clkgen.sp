@@ -1,22 +1,23 @@
-* clkgen: jb_clkgen running at 40 MHz into its pump load
-* GCLK: 40 MHz, 50%, 0.2 ns edges through 1 kohm (the clock gate's output
-* resistance); EN held high through 1 kohm. Load per phase: 11 pF of the kit's
-* MIM to VSS (the stage capacitors C1/C3/C5 or C2/C4/C6 with their bottom
-* plates and switching charge, top plates held: the worst case for the edge)
-* plus 1 pF plain C (estimated wire and driver-to-pump routing).
+* clkgen: jb_clkgen at 40 MHz into its pump load
 Vdd vdd 0 {vdd}
+
+* gclk and en through the clock gate's 1 kohm output resistance
 Vgs gsrc 0 pulse(0 {vdd} 2n 0.2n 0.2n 12.3n 25n)
 Rg gsrc gclk 1k
 Ven ensrc 0 {vdd}
 Ren ensrc en 1k
 X1 vdd 0 gclk en cka ckb jb_clkgen
+
+* per phase, 11 pF of mim for the stage capacitors with their top plates
+* held (the worst case for the edge), plus 1 pF of wiring
 Vla cka cka_l 0
 Vlb ckb ckb_l 0
 XCA cka_l 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52 m=2
 XCB ckb_l 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52 m=2
 CWA cka_l 0 1p
 CWB ckb_l 0 1p
-* |load current| for the share of supply current that goes into the load
+
+* load current magnitude, for the load's share of the supply current
 Bla ila 0 v = abs(i(Vla))
 Blb ilb 0 v = abs(i(Vlb))
 .save v(cka) v(ckb) v(gclk) i(Vdd) v(ila) v(ilb) v(vdd)

@@ -1,10 +1,8 @@
 * clkgen_pd: jb_clkgen parking and power-down current
-* GCLK (0.2 ns edges through 1 kohm): four 40 MHz cycles, stopped low
-* (90-140 ns), stopped high (140-190 ns), then EN falls at 200 ns (through
-* 1 kohm) and GCLK toggles at 40 MHz to the end: the block's own VDD current
-* is averaged over 300-500 ns (eight whole cycles). Load as in clkgen.sp:
-* 11 pF of the kit's MIM per phase plus 1 pF plain C (wire estimate).
 Vdd vdd 0 {vdd}
+
+* gclk, four cycles, parked low (90-140 ns), parked high (140-190 ns), then
+* running after en falls at 200 ns
 Vgs gsrc 0 pwl(
 + 0 0 2n 0 2.2n {vdd} 14.5n {vdd} 14.7n 0 27n 0 27.2n {vdd} 39.5n {vdd}
 + 39.7n 0 52n 0 52.2n {vdd} 64.5n {vdd} 64.7n 0 77n 0 77.2n {vdd} 89.5n {vdd}
@@ -18,9 +16,12 @@ Vgs gsrc 0 pwl(
 + 477.2n {vdd} 489.5n {vdd} 489.7n 0
 + )
 Rg gsrc gclk 1k
+* en falls at 200 ns
 Ven ensrc 0 pwl(0 {vdd} 200n {vdd} 200.2n 0)
 Ren ensrc en 1k
 X1 vdd 0 gclk en cka ckb jb_clkgen
+
+* load as in clkgen.sp
 XCA cka 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52 m=2
 XCB ckb 0 sky130_fd_pr__cap_mim_m3_1 w=52 l=52 m=2
 CWA cka 0 1p
@@ -36,6 +37,7 @@ meas tran park_hi_cka FIND v(cka) AT=185n
 meas tran park_hi_ckb FIND v(ckb) AT=185n
 meas tran pd_cka FIND v(cka) AT=499n
 meas tran pd_ckb FIND v(ckb) AT=499n
+* eight whole cycles after en falls
 meas tran ipd AVG i(Vdd) FROM=300n TO=500n
 meas tran ckmax MAX v(cka) FROM=300n TO=500n
 let idd_pd_ua = -ipd*1e6

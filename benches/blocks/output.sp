@@ -1,22 +1,11 @@
 * output: jb_output diode drop, discharge, off-leakage and p-well switching
-* X1 discharge: VOUT from 6.7 V on the 20 pF load, N5 at 7 V on 5 pF (plain C:
-*    the pump's stored charge behind the diode); DIS rises at 20 ns (0.2 ns
-*    edge through 1 kohm from the logic's VDD).
-* X2 diode drop: VOUT held at 6.5 V, 20 uA forced into N5 (DC).
-* X3 off-leakage: DIS driven low through 1 kohm, VOUT and N5 at 6.5 V (DC);
-*    the block's own VDD and VOUT currents.
-* X4 pumping, then discharge: N5 on a 3.3 pF kit MIM (C5) clocked at 40 MHz
-*    (0-VDD, 0.8 ns edges through 20 ohm: CKA), fed from N4 through a diode-connected
-*    nfet_g5v0d10v5 standing in for MS5 (body at VSS, so no junction of its own forwards); N4 a square wave in antiphase (7.2 V high, one
-*    VDD swing). VOUT on 20 pF plus 10 uA. At 1 us the clock parks low, N4
-*    falls to 0 V within 10 ns and DIS rises: the disable as the top level sees it.
-* Well junctions: each PWO carries the p-well/deep n-well junction capacitance
-* and each VOUT the deep n-well/substrate one, as plain C estimated from the
-* kit's cj at the areas stated in circuit/jb_output.sp (72 fF and 55 fF at
-* 1 V). The kit's diode models (..._diode_pw2dn, ..._diode_ps2dn) are left
-* out here: with area in um^2 their series resistance becomes ~1e-12 ohm and,
-* on the high-impedance PWO, ngspice returns an operating point that breaks
-* KCL by tens of uA (PWO 1.1 V off) and a transient that aborts.
+* the well junctions are plain capacitors at the kit's cj for the areas in
+* circuit/jb_output.sp (72 fF and 55 fF at 1 V). the kit's pw2dn and ps2dn
+* models are left out, because their near-zero series resistance breaks the
+* operating point on the high-impedance pwo and aborts the transient.
+
+* x1 discharge, vout from 6.7 V on 20 pF, n5 from 7 V on 5 pF for the pump's
+* stored charge, dis rising at 20 ns
 Vdd1 vdd1 0 {vdd}
 Vds1 dsrc1 0 pwl(0 0 20n 0 20.2n {vdd})
 Rds1 dsrc1 dis1 1k
@@ -26,7 +15,8 @@ C1N n51 0 5p
 CJ1 pwo1 vout1 72f
 CK1 vout1 0 55f
 .ic v(vout1)=6.7 v(n51)=7 v(pwo1)=6.7
-*
+
+* x2 diode drop, 20 uA into n5 with vout at 6.5 V
 Vdd2 vdd2 0 {vdd}
 Vds2 dis2 0 0
 Vo2 vout2 0 6.5
@@ -34,14 +24,19 @@ Id2 hi2 n52 20u
 Vhi2 hi2 0 12
 X2 vdd2 0 n52 vout2 dis2 pwo2 jb_output
 CJ2 pwo2 vout2 72f
-*
+
+* x3 off-leakage, dis low, vout and n5 at 6.5 V
 Vdd3 vdd3 0 {vdd}
 Vds3 dsrc3 0 0
 Rds3 dsrc3 dis3 1k
 Vo3 vout3 0 6.5
 Vn3 n53 0 6.5
 X3 vdd3 0 n53 vout3 dis3 pwo3 jb_output
-*
+
+* x4 pumping for 1 us into 20 pF and 10 uA, then the disable as the top
+* level sees it. n5 sits on a 3.3 pF mim clocked by cka and is fed from an
+* antiphase n4 through a diode-connected stand-in for ms5, whose body at vss
+* keeps its own junctions off.
 Vdd4 vdd4 0 {vdd}
 Vds4 dsrc4 0 pwl(0 0 1000n 0 1000.2n {vdd})
 Rds4 dsrc4 dis4 1k
@@ -57,7 +52,8 @@ I4L vout4 0 10u
 CJ4 pwo4 vout4 72f
 CK4 vout4 0 55f
 .ic v(vout4)=6.5 v(n54)=6.5 v(pwo4)=6.5
-* worst forward bias of each PWO to N5 or VOUT
+
+* worst forward bias of each pwo, and the diode's |vds|
 Bf1 f1 0 v = max(v(pwo1)-v(n51), v(pwo1)-v(vout1))
 Bf4 f4 0 v = max(v(pwo4)-v(n54), v(pwo4)-v(vout4))
 Bg4 g4 0 v = v(pwo4)-v(n54)
