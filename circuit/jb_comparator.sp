@@ -22,14 +22,15 @@
 *   with M1/M2 in triode, so the loads are lvt (|Vt| 0.67 V at ss cold) at
 *   W/L = 8 (Vov ~0.25 V): X ~0.72 V, tail 0.45 V.
 * Offset, Pelgrom from the kit's sw_mm_vth0 (per device, mV*um: nfet_01v8
-*   3.356, pfet_01v8_lvt 10.89; a pair: sqrt(2)*A/sqrt(W*L)), referred to
-*   the input by each pair's gm over gm1 (gm3/gm1 ~0.3 at tt):
-*     M1/M2 48x1   0.69 mV
-*     M3/M4 16x2   2.72 mV x 0.30        = 0.82 mV
-*     M5/M6  4x2   5.44 mV x 0.30 x 0.25 = 0.41 mV
-*     M8/M9  8x1   5.44 mV x 0.22        = 1.20 mV (after stage-1 gain)
-*     M10/M11 4x1  2.37 mV x 0.22        = 0.52 mV
-*   sigma ~1.7 mV, 3 sigma ~5.2 mV (limit 6 mV); Vth terms only.
+*   3.356, pfet_01v8_lvt 10.89; a pair: sqrt(2)*A/sqrt(W*L)), times each
+*   pair's weight at the input (fitted to 30 mismatch samples at tt):
+*     M1/M2 48x1     0.69 mV x 0.99 = 0.68 mV
+*     M3/M4 16x2     2.72 mV x 0.24 = 0.66 mV
+*     M5/M6  4x2     5.44 mV x 0.06 = 0.31 mV
+*     M8/M9  8x1     5.44 mV x 0.19 = 1.05 mV
+*     M10/M11 3x1.5  2.24 mV x 0.24 = 0.54 mV
+*   sigma 1.55 mV, about a systematic offset of -0.6 to +0.3 mV over the
+*   corners (limit 6 mV at 3 sigma); Vth terms only.
 * Junction areas: ad=as=W*0.29, pd=ps=2*(W+0.29) (um).
 .subckt jb_comparator VDD VSS INP INN CMP IBIAS CEN
 
@@ -71,11 +72,14 @@ XMSW2 X2 OUTA H VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps
 
 * --- stage 2: M8/M9 lvt 8/1, same W/L as the diodes (same current, ~12 uA)
 * at a quarter of their gate area, so X1/X2 stay light (speed); their
-* mismatch is divided by stage 1's gain (1.2 mV sigma at the input)
+* mismatch is divided by stage 1's gain (1.05 mV sigma at the input)
 XM8   Y1 X1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XM9   OUTA X2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM10  Y1 Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM11  OUTA Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* M10/M11 at W/L = 2: less gm than at 4, so a smaller share of their
+* mismatch at the input, and Y1 within 0.25 V of the output inverter's
+* threshold at every corner, which holds the systematic offset to 0.6 mV
+XM10  Y1 Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM11  OUTA Y1 VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=1.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * disable pull-down of Y1: without it M8's off-state leakage (lvt, ~40 nA at
 * ff 125 C) lifts Y1 and M11 copies it into the OUTA pull-up
 XMEN6 Y1 CENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -76,17 +76,27 @@ rows rerun alone after the last pump change), schematic, this commit's circuits;
 | output: off-leakage, VDD + VOUT (output) | 0.019 uA | 0.010 uA | 0.039 uA | <= 0.1 uA at ff 125 C |
 | output: worst PWO forward bias, pump stand-in (output) | 0.11 V | 0.39 V | 0.23 V | <= 0.3 V (not met at ss) |
 | divider: ratio VOUT/FB (divider) | 5.409 | 5.409 | 5.409 | 65/12 = 5.417 |
-| divider: tap lag on a 5 V/us ramp (divider) | -9.4 ns | -10.2 ns | -9.5 ns | within 10 ns |
+| divider: tap lag on a 5 V/us ramp (divider) | -9.4 ns | -10.2 ns | -9.5 ns | within 10 ns (not met at ss) |
 | divider: ratio at 40 MHz against DC (divider) | +4.3 % | +3.8 % | +4.7 % | flat (not met) |
 | divider: current at 6.5 V (divider) | 1.00 uA | 1.17 uA | 0.87 uA | ~1 uA |
-| comparator: hysteresis at the input (comparator) | 4.8 mV | 2.8 mV | 7.6 mV | 3-8 mV (not met at ss) |
-| comparator: delay at 10 mV overdrive, rise / fall (comparator) | 13.3 / 12.8 ns | 13.3 / 11.9 ns | 14.4 / 14.8 ns | <= 15 ns |
-| comparator: supply current (comparator) | 52.8 uA | 52.5 uA | 52.6 uA | <= 60 uA |
+| comparator: hysteresis at the input (comparator) | 4.9 mV | 2.9 mV | 7.6 mV | 3-8 mV (not met at ss) |
+| comparator: delay at 10 mV overdrive, rise / fall (comparator) | 13.4 / 12.8 ns | 13.2 / 11.8 ns | 14.5 / 14.7 ns | <= 15 ns |
+| comparator: supply current (comparator) | 52.4 uA | 52.1 uA | 52.3 uA | <= 60 uA |
 | comparator: current with CEN low (comparator_off) | 0.00006 uA | 0.00002 uA | 0.050 uA | <= 0.1 uA at ff 125 C |
 
-The ratio's 3-sigma mismatch is a Pelgrom estimate from the kit's
-res_xhigh_po coefficient (0.44 %, circuit/jb_divider.sp), and the
-comparator's offset 3-sigma likewise (5.2 mV, threshold terms only,
-circuit/jb_comparator.sp): no mismatch run has been made yet. ngspice drops
-res_xhigh_po's temperature coefficient, so the ratio and the divider's
-current show no temperature dependence from it.
+## Mismatch (block benches, schematic)
+
+From `signoff sim signoff/javboost.toml comparator_offset divider_ratio`,
+30 fixed-seed samples of the kit's mismatch at each corner, given as the
+mean less and plus 3 sigma.
+
+| Figure (deck) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| comparator: input offset (comparator_offset) | -4.64 to +5.35 mV | -4.46 to +5.84 mV | -5.40 to +4.97 mV | within 6 mV |
+| divider: ratio error against 12/65 at 0.65 V (divider_ratio) | -0.41 to +0.45 % | -0.41 to +0.45 % | -0.41 to +0.45 % | within 0.5 % |
+
+At 6.5 V the divider's ratio sits a further +0.14 % high on nominal
+devices, from the units' substrate voltage coefficient, which the regulated
+mean already contains. ngspice drops res_xhigh_po's temperature
+coefficient, so the ratio and the divider's current show no temperature
+dependence from it.
