@@ -51,7 +51,7 @@ XMIA3P agp a2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 ad=11.6 as=11.6 pd
 XMIA4N agn a2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS-gate predriver: strong fall turns the output NMOS off first
 XMIA4P agn a2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMOAN CKA agn VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ output NMOS: fall edge 0.70 ns at ss, 0.81 ns at ff
-XMOAP CKA agp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58  $ output PMOS (hvt: leakage): rise edge 0.87 ns at ss
+XMOAP CKA agp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=340 l=0.15 ad=98.6 as=98.6 pd=680.58 ps=680.58  $ output PMOS (hvt: leakage): rise edge 0.95 ns at ss with passives high
 * phase B: NOR latch half, then the driver chain to CKB
 XMNB1 b xb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NOR pull-downs
 XMNB2 b fbA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -71,5 +71,5 @@ XMIB3P bgp b2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 ad=11.6 as=11.6 pd
 XMIB4N bgn b2 VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ NMOS-gate predriver: strong fall turns the output NMOS off first
 XMIB4P bgn b2 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
 XMOBN CKB bgn VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=0.15 ad=17.4 as=17.4 pd=120.58 ps=120.58  $ output NMOS: fall edge 0.70 ns at ss, 0.81 ns at ff
-XMOBP CKB bgp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=300 l=0.15 ad=87 as=87 pd=600.58 ps=600.58  $ output PMOS (hvt: leakage): rise edge 0.87 ns at ss
+XMOBP CKB bgp VDD VDD sky130_fd_pr__pfet_01v8_hvt w=340 l=0.15 ad=98.6 as=98.6 pd=680.58 ps=680.58  $ output PMOS (hvt: leakage): rise edge 0.95 ns at ss with passives high
 .ends jb_clkgen

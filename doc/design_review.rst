@@ -153,7 +153,9 @@ signoff/pending with their reason.
      - Each block's shortest bench and the stress bench at the crossings,
        outside CI, with the results recorded.
      - ``make crossings``
-     - Open: the target is being built; no crossing has been run.
+     - Open: the block benches have run at the three crossings
+       (doc/crossings.md), and the stress and pump benches wait for the
+       pump rework.
    * - R15
      - EN rises with GCLK held low: CKB still rises, and its first fall
        takes N2 and N4 to -0.9 and -1.1 V at ff.

@@ -1,18 +1,7 @@
 * pump_ramp: jb_pump from 0 V, EN rising at 100 ns, clocked by jb_clkgen, into jb_output, 20 pF and 11 uA
-* Figures: t_cross_us (VOUT first at 6.3 V, from EN), vout_final (at 3.1 us, no
-* regulation in this bench), per switch k its reverse charge as a share of its
-* forward charge over the last four cycles (rev_pct_k) and its smallest gate
-* drive while it transfers there (vgs_msk: gate less the lower of its nodes,
-* 4 ns into its transfer phase), well_fwd_v (worst forward bias of any well or
-* diffusion junction of the core, whole run), and the worst |Vgs|, |Vds|,
-* |Vbs| of the 5 V devices and the worst MIM voltage up to VOUT = 6.7 V (the
-* top of the regulation window; past it this bench, with no regulation loop,
-* is no longer a mode the IP runs in). well_fwd_run_v: the worst forward bias
-* from 400 ns on (past the start-up edges); well_fwd_late_v: last 300 ns.
-
 VDD vdd 0 {vdd}
-* EN and GCLK from the logic through a gate's output resistance; jb_ctrl
-* starts GCLK with the first CLK edge after EN (10 ns later here)
+* EN and GCLK through a gate's output resistance. GCLK starts 10 ns after
+* EN, as jb_ctrl starts it at the next CLK edge.
 Ven eni 0 PWL(0 0 100n 0 100.5n {vdd})
 Ren eni en 200
 Vdis disi 0 PWL(0 {vdd} 100n {vdd} 100.5n 0)
@@ -20,19 +9,15 @@ Rdis disi dis 200
 Vgck gcki 0 PULSE(0 {vdd} 110n 0.2n 0.2n 12.3n 25n)
 Rgck gcki gclk 200
 XCK vdd 0 gclk en cka ckb jb_clkgen
-CWA cka 0 50f $ clock line along the row (javboost.sp's estimate)
+CWA cka 0 50f $ clock line estimate, as in javboost.sp
 CWB ckb 0 50f
 
 XP vdd 0 en cka ckb n5 pw1 pw2 pw3 pw4 pw5 nw1 nw2 nw3 nw4 nw5 pw6 jb_pump
 XO vdd 0 n5 vout dis pwo jb_output
-CWN5 n5 0 10f $ wire N5 to the output diode (javboost.sp's estimate)
+CWN5 n5 0 10f $ n5 wire estimate, as in javboost.sp
 
-* the kit's p-well/deep n-well and deep n-well/substrate junctions, as
-* circuit/javboost.sp holds them (jb_pw2dn, jb_ps2dn: the kit's pw2dn/ps2dn
-* without the ~1e-11 ohm rs that stalls ngspice), at jb_pump.sp's and
-* jb_output.sp's drawn-area estimates
-
-
+* well junctions at the blocks' area estimates. jb_pw2dn and jb_ps2dn are the
+* kit's models without the near-zero rs that stalls ngspice (javboost.sp).
 dpw1 pw1 nw1 jb_pw2dn area=110 pj=44
 dpw2 pw2 nw2 jb_pw2dn area=110 pj=44
 dpw3 pw3 nw3 jb_pw2dn area=110 pj=44
@@ -47,7 +32,7 @@ ddn4 0 nw4 jb_ps2dn area=300 pj=70
 ddn5 0 nw5 jb_ps2dn area=340 pj=80
 ddno 0 vout jb_ps2dn area=500 pj=90
 
-* load: 20 pF and 10 uA + the 1 uA divider, a sink that follows VOUT to 0 V
+* load, 10 uA and the divider's 1 uA, with a sink that follows VOUT to 0 V
 CL vout 0 20p
 BL vout 0 I = 11u*tanh(max(v(vout),0)/0.1)
 
@@ -63,6 +48,9 @@ BL vout 0 I = 11u*tanh(max(v(vout),0)/0.1)
 set num_threads=1
 run
 write pump_ramp.raw
+
+* crossing, and the end of the rating window at VOUT = 6.7 V, the top of
+* regulation, since this bench has no loop
 meas tran tx when v(vout)=6.3 rise=1
 if tx > 0
   let t_cross_us = (tx - 100n)/1u
@@ -77,11 +65,11 @@ else
   let tend = 3.1u
 end
 let win = time le tend
-* ---- per switch, over the last four cycles (2.9-3.0 us): forward and
-* reverse charge (the model's id is the channel current's magnitude; it
-* flows from the higher node to the lower), and gate drive
-* in the second half of its transfer phase (CKA high for k even, CKB high
-* for k odd, clock above 0.9*VDD and 6 ns into the half period)
+
+* per switch over the last four cycles, forward and reverse charge and the
+* smallest gate drive over its lower node in the second half of its
+* transfer phase. the kit model's id is unsigned, so the direction is taken
+* from which node is higher.
 let last = (time ge 2.9u) * (time lt 3.0u)
 let ph = (time - 110n)/25n - floor((time - 110n)/25n)
 let hia = last * (v(cka) gt 0.9*v(vdd)) * (ph gt 0.24) * (ph lt 0.48)
@@ -116,9 +104,8 @@ let qr5 = mean(last*id5*(v(n5) gt v(xp.n4)))
 let rev_pct_5 = 100*qr5/(qf5 + 1e-30)
 let vg5 = v(xp.g5) - (v(xp.n4) + v(n5) - abs(v(xp.n4) - v(n5)))/2
 let vgs_ms5 = vecmin(vg5*hib + 99*(1 - hib))
-* ---- well forward bias, whole run: p-well over its n+ (nodes, gate node),
-* p+ over its n-well, p-well over deep n-well, substrate under deep n-well,
-* p-wells and n+ on the substrate
+
+* worst forward bias of any well or diffusion junction
 let fw = -100 + 0*time
 foreach e v(pw1)-v(xp.vin) v(pw1)-v(xp.n1) v(pw1)-v(xp.g1) v(xp.vin)-v(nw1) v(xp.n2)-v(nw1) v(xp.g1)-v(nw1) v(pw1)-v(nw1) -v(nw1) -v(pw1)
   let x = $e
@@ -149,11 +136,11 @@ foreach e v(pwo)-v(n5) v(pwo)-v(vout) -v(vout) -v(pwo)
   let fw = (fw + x + abs(fw - x))/2
 end
 let well_fwd_v = vecmax(fw)
-* the same after the first 300 ns of the ramp (start-up edges excluded) and
-* in the last 300 ns (steady pumping)
+* the same from 400 ns, past the start-up edges, and in the last 300 ns
 let well_fwd_run_v = vecmax(fw*(time ge 400n) - 100*(time lt 400n))
 let well_fwd_late_v = vecmax(fw*(time ge 2.8u) - 100*(time lt 2.8u))
-* ---- ratings up to VOUT = 6.7 V: |Vgs| and |Vgd|, |Vds|, |Vbs|, MIM
+
+* ratings up to VOUT = 6.7 V, |vgs| and |vgd|, then |vds|, |vbs|, mim
 let sg = 0*time
 foreach e v(xp.g1)-v(xp.vin) v(xp.g1)-v(xp.n1) v(xp.g1)-v(xp.n2) v(xp.n1)-v(xp.vin) v(xp.n2)-v(xp.n1)
   let x = abs($e)

@@ -39,6 +39,38 @@ held only by those resistors (M4, M5, M6, the divider's MID and FB): every
 node of the IP starts at 0 V with EN low, so the guide changes no true
 solution.
 
+**K4. The 110 ns stall is a forward-biased junction on a node held by
+capacitance.** Several pump variants stopped the transient at the first
+clock edges (110-150 ns after time 0, EN at 100 ns). Reduced on the pump
+block bench at tt (benches/blocks/pump_ramp.sp, schematic, attempt 3 of W1
+below): the run stopped at 111.1 ns with "timestep too small, trouble with
+node pwo". Removing the PWO junction diode (dpwo), or the pump's deep n-well
+diodes, lets it pass; `rshunt=1e12` does not, nor do plain resistors in place
+of the midpoint res_xhigh_po. The waveforms before the stop show the cause:
+at the first CKA rise N5 jumps 1.4 V and couples PWO, which only a selector
+that is still off can hold, to 0.71 V over VOUT. With the output diode's
+p-well selector made cross-coupled (W = 4 both), the same bench ran past that
+edge and stopped at 123.4 ns, at the first CKA fall, where N5 fell to -0.60 V
+onto the n+ of its substrate pull-down, precharge diode and MP4's n-well
+tie. Every stall traced so far sits at a junction forward by 0.6-0.7 V on a
+node with no DC path, so it is the circuit's fault shown by the simulator,
+not a tool problem. Integration method (gear) and the series-MIM midpoints
+were ruled out in the earlier runs.
+
+**K5. A mismatch sample rerun outside signoff draws other values.** The
+run.sp that signoff leaves in a sample's folder reproduces that sample's
+draws only with signoff's .spiceinit (ngbehavior=hsa among others) beside
+it: without it, sample 1 of the comparator_offset bench at tt read -4.06 mV
+in place of -1.43 mV. Fix: per-device checks copy the .spiceinit from the
+run's spice/ folder next to run.sp before rerunning it.
+
+**K6. The 3sigma statistic keeps the mean.** A row with statistic = "3sigma"
+is judged on the mean minus and plus three sample sigmas, so a systematic
+term in the figure counts in full, and a signed figure with a lone max fails
+on its low side (comparator_offset at ff, first run: -6.46 mV from a mean of
+-0.62 mV). Fix: signed rows take min and max, and the divider's figure is
+read where its systematic term vanishes (D3).
+
 ## jb_pump
 
 **A1. The first clock edge took nodes below ground.** With the nodes at 0 V
@@ -135,6 +167,28 @@ Attempts on W1 so far (each with its figure):
    MWDk gated by Nk (ss ramp 2.44 us: the well emptied into N(k-1) every
    cycle); a peak-hold well (ss ramp 2.61 us, 0.97 V); p-well selectors at
    W = 2 (stalled at 110 ns with the junction diodes in, cause not found).
+3. Quasi-DC wells (pump block bench, schematic). Each p-well tied to its own
+   deep n-well and held at the low level of N(k-1) by MWAk alone (the
+   N(k)-side selector removed), so the well has no edge to follow; MPk's
+   n-well tied to its own source N(k+1); diode-connected NMOS from VIN to
+   N2-N6 to precharge the nodes; p-well selectors at W = 2; PWO's selector
+   cross-coupled at W = 4. At ss the ramp crossed at 2.22 us and the p-wells
+   forwarded at most 0.40-0.42 V in the last 600 ns (0.6-0.8 V before), but
+   Gk's p+ forwarded 0.7-1.19 V over N(k+1) at each falling edge of N(k+1):
+   MPk (0.42 um) cannot take Gk down with a 1.6 V edge of 0.2-0.8 ns. MPk at
+   2 um lowered that to 0.53-0.90 V (worst 1.14 V in the first 500 ns; ss
+   ramp 2.26 us); 4 um was not finished. At tt the bench stalled (K4): N5 dips
+   to -0.6 V at the first CKA fall, because N5 empties into VOUT through the
+   output diode before N4 can refill it, and no precharge diode can supply
+   the 7 mA that a 0.8 ns fall of 3.6 pF needs. A first form of this attempt
+   with the deep n-well at Nk and the p-well selector cross-coupled gave
+   1.29 V at tt (Gk over N(k+1), 1.19 V in regulation) and stalled at ss at
+   148.7 ns. Not adopted: the first cut with attempt 2 stays, and the rows
+   stay open with its figures. What remains is a gate control that takes Gk
+   low before N(k+1) falls (an early phase from jb_clkgen), which also
+   removes the reverse charge of A5, and a start-up that keeps N5 from
+   emptying into VOUT during the first cycles (for example the output
+   diode's gate held until N4 has risen).
 Left (block bench, last 300 ns at tt): stage 1, whose n-well selector is
 gated by the DC node VIN (G1 0.75 V, N2 0.67 V over NW1); PW1 0.75 V over
 N1 and PW6 0.78 V over N5; the start-up and re-enable dead band (1.1-1.2 V);
@@ -157,6 +211,13 @@ block is pfet_01v8_hvt: power-down 0.065 uA at ff (benches/blocks/clkgen_pd.sp).
 the two edges with `a > b ? a : b` in ngspice control code, which returned the
 wrong operand. Fix in the bench: (a+b+|a-b|)/2; in the circuit: output NMOS
 45 -> 60 um and its predriver PMOS 16 -> 24 um.
+
+**C4. Driver edge over 1 ns at ss with passives high.** The output PMOS
+rise edge was 1.06 ns at ss_passives_high (benches/blocks/clkgen.sp,
+schematic) against 0.87 ns at ss with passives low: the high cap corner adds
+about 22 % to the MIM load. Fix: output PMOS 300 -> 340 um. Rise edge 0.95 ns
+there and 0.77 ns at ss; dead time 0.29 ns at ff_passives_low (the least),
+0.35 ns at ff, 0.76 ns at ss_passives_high; supply +0.5 %.
 
 ## jb_output
 
@@ -182,7 +243,7 @@ still open), then at most 0.24 V, falling to 0.06 V; PWO-VOUT below 0 V after
 the first 100 ns of pumping (same run, with the diodes); the 700 ns ran in 71 s.
 Still open: the output block bench's pump stand-in shows PWO 0.39 V forward
 against N5 at ss while pumping (benches/blocks/output.sp, ss; 0.11 V at tt,
-0.23 V at ff).
+0.23 V at ff), and the same 0.39 V at ss_passives_high.
 
 **O2. Bench stand-in artefacts.** The output bench's pump stand-in first
 returned its pulse source to its initial level after the last cycle and kept
@@ -200,6 +261,37 @@ own 0.56 pF loads the tap from about 10 kHz to a few MHz (an 11 % dip near
 capacitor, trim set on the 0.1-1 MHz plateau where the ramp lives: lag
 -6.5 ns at tt (benches/blocks/divider.sp); the cost is a ratio 4.0-4.7 %
 high at 40 MHz.
+
+**D2. The regulated mean sat low.** With 52 upper and 12 lower units (trip at
+6.40 V) the regulated mean was 6.382 V (regulate bench, tt, schematic),
+near the bottom of the 6.3-6.7 V window. Fix: 53 upper units, which move the
+trip by 1.2 V / 12 = 100 mV to 6.50 V and put the mean near 6.48 V, a little
+under the middle of the window because the bursts lift the mean at ff
+(6.480 V at tt in the last whole sign-off run). A change of count must keep
+the lower capacitor to the upper one's effective value in the ratio of upper
+to lower units.
+
+**D3. The mismatch figure carried the string's voltage coefficient.** At
+6.5 V the units further above the substrate read lower, which moves the
+ratio by +0.143 % on nominal devices (benches/blocks/divider_ratio.sp, tt,
+ss and ff alike, schematic). The 3-sigma row counts that mean in full (K6):
+30 samples at tt gave -0.29 to +0.58 % against 0.5 %, although the mismatch
+alone is 0.43 % at 3 sigma. The regulated mean on nominal devices already
+holds the term. Fix: the figure is the ratio error against 12/65 at
+VOUT = 0.65 V, where the term is +0.014 % and each unit's mismatch is the
+same share of its resistance: -0.41 to +0.45 % (mean and 3 sigma of 30
+samples, tt). A mismatch-free reference string is not needed. Every unit
+draws its own value: the 65 unit drops of samples 1-3 (195 values) all
+differ, with a spread of 0.51-0.61 % against the kit's 0.56 % for a
+1.2 x 57.42 um unit.
+
+**D4. The tap leads a 5 V/us ramp by over 10 ns with resistors low (open).**
+lag_ns is -10.2 ns at ss and -10.5 ns at ff_passives_low, both res low,
+against -9.3 to -9.5 ns with res nominal or high (benches/blocks/divider.sp,
+schematic). The lead is a tap about 0.8 % high on the ramp (fb_err_mv -8.6
+to -9.7 mV). Cause not yet found. More lower capacitance would cut the lead
+and the 40 MHz excess of D1 together, but it moves the trip during the
+bursts, so it waits for a regulate run on the reworked pump.
 
 ## jb_comparator
 
@@ -232,6 +324,34 @@ tail, hysteresis current scaled with it: 14.4/14.8 ns; supply 45 -> 52.6 uA.
 the input pair's gain moves with process and temperature: the ss-to-ff spread
 is 2.73x, and the 3-8 mV window allows 2.67x. Planned fix: a hysteresis
 current that tracks the input pair (a replica of its gm).
+
+**P7. Offset over 6 mV at 3 sigma at ss and ff.** The comparator_offset
+bench over 30 mismatch samples (schematic) gave mean and 3 sigma of -5.14
+to +6.14 mV at ss and -6.46 to +5.22 mV at ff, with sigma 1.84-1.95 mV. A
+least-squares fit of the 30 offsets to each pair's threshold draws
+(R^2 0.9998) gave the weights at the input: M1/M2 0.99, M3/M4 0.24, M5/M6
+0.06, M8/M9 0.19, M10/M11 0.33, so the second stage's mirrors gave 1.05
+and 0.8 mV of the sigma. The nominal offset ran from +0.10 mV at ss to
+-1.02 mV at ff, mainly because Y1 and OUTA at the inverter's threshold
+put different drain voltages on the mirrors. Fix: M10/M11 4/1 -> 3/1.5. Their
+weight falls to 0.24, sigma to 1.66-1.73 mV, and the nominal offset is
+-0.56 to +0.32 mV; mean and 3 sigma are -4.64 to +5.35 mV at tt, -4.46 to
++5.84 mV at ss and -5.40 to +4.97 mV at ff. Delay at ff is 14.53/14.69 ns
+(was 14.38/14.83). Tried and not kept, with their ff delays: M10/M11 2/2
+(6.00 mV at ss, nominal +0.70 mV), 4/2 (15.0/15.5 ns), 8/2 (15.9/17.1 ns);
+M8/M9 11.2/1.4 (16.6/16.4 ns) and 16/2 (20.0/19.6 ns); a 4/0.5 output NMOS
+(18.3 ns).
+
+**P6, update: not mended.** After P7 the hysteresis is 4.85, 2.90 and
+7.62 mV at tt, ss and ff (benches/blocks/comparator.sp, schematic). The
+mismatch runs show that the loop does not need more. Over 30 samples the
+half-hysteresis moves by a sigma of 0.055-0.075 mV while the offset moves
+by 1.7 mV, so the trips move together, and the lowest sample at ss is only
+0.10 mV under the nominal in the same bench. No sample loses its hysteresis.
+In regulation the burst steps set the ripple (75.7 mV peak to peak at ss,
+regulate bench, last whole sign-off run, schematic), and 2.9 mV at the tap
+is 16 mV at VOUT. The ss mean of 6.472 V in that run was met with 2.78 mV.
+The 3-8 mV window stays unmet at ss as a block budget.
 
 ## jb_ctrl, its bench and its flow
 
