@@ -1,27 +1,9 @@
-* jb_clkgen: non-overlapping two-phase clock generator and pump clock drivers.
-*
-* GCLK (40 MHz, from the control logic's clock gate) and EN (1 runs) give two
-* phases that are never both high: CKA follows GCLK, CKB its complement, and
-* both sit low for a dead time of 0.2-1 ns around every edge (review R5).
-*   xa = NAND(GCLK, EN), xb = NAND(xa, EN): both 1 while EN is 0, so nothing
-*        past the input gates toggles in power-down;
-*   a  = NOR(xa, fbB), b = NOR(xb, fbA): a cross-coupled NOR latch; fbA is
-*        'phase A still on', taken from A's first driver stage through an
-*        RC (res_xhigh_po, MIM) and an inverter. The dead time is that loop
-*        delay plus the chains' rise/fall skew: the RC's share grows at ff
-*        (R and C high) while the gate delays shrink, so it stays 0.35-0.7 ns;
-*   a -> 2 inverters -> split predriver (separate gates for the output PMOS
-*        and NMOS, skewed so each output device turns off before the other
-*        turns on: no crowbar in the output stage) -> CKA; b likewise -> CKB.
-* Parking: GCLK stopped low gives CKA=0, CKB=1; stopped high CKA=1, CKB=0
-* (a normal phase either way). EN low: CKA = CKB = 0, both pull-downs on,
-* the pump capacitors' bottom plates held at VSS (the pump's input switch is
-* off then).
-* Leakage at ff 125 C: pfet_01v8 at L=0.15 leaks ~180 nA/um there, so every
-* PMOS is pfet_01v8_hvt (~0.1 nA/um); nfet_01v8 leaks ~30 pA/um.
-* Drivers are sized for a 10-90% edge <= 1 ns at ss (1.62 V, -40 C) into
-* about 12 pF a phase (11 pF of stage MIMs incl. bottom plate + 1 pF), no more:
-* the final stage's gate charge is paid every cycle.
+* jb_clkgen: two-phase non-overlapping pump clocks
+* The dead time is the loop delay of the NOR latch's feedback RC plus the
+* chains' skew. The RC's share grows at ff (R and C high) as the gates get
+* faster, which holds the dead time inside 0.2-1 ns at every corner.
+* EN low forces CKA = CKB = 0, so the first edge after enable rises.
+* Every PMOS is hvt: pfet_01v8 at L=0.15 leaks ~180 nA/um at ff 125 C.
 .subckt jb_clkgen VDD VSS GCLK EN CKA CKB
 * input gating (small: GCLK's own load)
 XMXA1 xa GCLK xa_s VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ NAND xa: GCLK on top of the stack

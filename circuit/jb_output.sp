@@ -1,24 +1,8 @@
-* jb_output: output diode with a switched p-well, and the discharge switch.
-*
-* Output diode MD: diode-connected nfet_g5v0d10v5, N5 -> VOUT, in an isolated
-* p-well PWO over a deep n-well tied to VOUT (review R2). MW1 holds PWO at
-* about min(N5, VOUT) (see below), so the body never sits at VSS (Vbs -6.7 V, 1.3 V of body
-* effect) nor at VOUT (forwarding the N5 junction each half cycle).
-* PWO is a port: the top level instances the kit's p-well/deep n-well diode
-* (sky130_fd_pr__model__parasitic__diode_pw2dn, anode PWO, cathode VOUT) and
-* the deep n-well/substrate diode (..._diode_ps2dn, anode VSS, cathode VOUT).
-* Drawn-area estimates (MD as 4 fingers of 10 um, MW1, taps and ring):
-*   PWO p-well:    200 um^2, perimeter  60 um
-*   deep n-well:   500 um^2, perimeter  90 um  (at VOUT)
-*
-* Discharge switch MDIS: nfet_g5v0d10v5, VOUT -> VSS. DIS (VDD logic, 1 =
-* discharge) reaches its gate through two thick-oxide inverters on VDD
-* (review R8: never VOUT or a pump node as a rail, so the gate sees at most
-* VDD and holds on down to 0 V). DIS undefined (the logic unpowered or its
-* output floating) reads as 1: a weak pull-up, twelve long PMOS in series
-* (~10 nA at ss, ~30 nA at ff 125 C into a driven-low DIS), turns the switch on.
-* Ratings: MDIS sees Vds up to 6.7 V and Vgs <= VDD; every other device
-* sees at most about one clock swing.
+* jb_output: output diode in a switched p-well, and the discharge switch
+* PWO sits in a deep n-well at VOUT and is held near min(N5, VOUT), so the
+* diode has little body effect and no junction to N5 forwards each cycle.
+* DIS reaches MDIS through two inverters on VDD, never a pump node, and a
+* weak pull-up makes an undriven DIS read as 1 (discharge).
 .subckt jb_output VDD VSS N5 VOUT DIS PWO
 XMD N5 N5 VOUT PWO sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ output diode: Vd ~0.93 V at 20 uA at ss; wider buys little and loads N5
 * PWO is pulled only downward, to N5, while N5 sits a threshold below VOUT

@@ -4,7 +4,8 @@ Design review
 The table holds every review finding on javboost: R1-R9 from the review of
 the plan, R10-R14 from the review of the first cut, R15-R19 from the review
 of the well rework plan, cases 2.1 and 2.2 from the second reading of the
-plan, and L1 from the logic bench. The state is that of this commit. Severity
+plan, L1 from the logic bench, and W-1 to W-8 from the review of the
+well scheme of W1's third attempt. The state is that of this commit. Severity
 is high where a locked row or a device rating fails, medium where a budget or
 the coverage of a row falls short and no row fails by itself, and low where
 nothing has yet been shown to fail.
@@ -244,4 +245,102 @@ same dead band over its whole range; PWO is now pulled only down to N5
 Review of the well scheme
 -------------------------
 
-The findings of the review of the reworked well scheme follow.
+The scheme of W1's third attempt (design note W1) was given, with the
+specification and the three netlists only, to a reviewer that had no part in
+it: each p-well tied to its own deep n-well at Nk and held at min(N(k-1), Nk)
+by 2 um selectors, MPk's n-well at its own source N(k+1), diode-connected
+NMOS from VIN to N2-N6, and no other change. The reviewer worked start-up
+from 0 V, regulation edges, a skip-mode park, disable and a re-enable 1 us
+later, by hand and on a bench of its own (the three netlists, 20 pF and
+10 uA, an ideal skip loop, the well junctions as diodes at estimated areas)
+at ss 1.62 V -40 C and ff 1.98 V 125 C; tt was not run. The scheme was not
+adopted (W1, attempt 3), so every W case below stays open, and its fix is a
+direction for the next attempt, not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - State
+   * - W-1
+     - Every falling edge of N(k-1) (CKA rise for PW1 against VIN, CKA fall
+       for PW6 against N5): PWk is held to Nk by about 35 fF of well
+       junction and to N(k-1) by 5-10 fF, and MWAk conducts only once
+       Nk - N(k-1) exceeds Vt, so the well trails the falling node. 0.55-0.62 V
+       in regulation at ss and ff, PW6 0.63-0.86 V, 0.83 V during the ramp.
+     - high
+     - Wider selectors do not help (the dead zone is Vt). Deep n-wells on
+       max(VDD, VOUT) without MWBk gave 0.30-0.33 V in regulation but
+       0.6-0.8 V in the ramp. Proposed: selectors driven from a boosted
+       phase that leads each pump edge by about 1 ns.
+     - rows well_forward, rating_ff
+     - Open (W1).
+   * - W-2
+     - N(k+1)'s falling edge: Gk stays above N(k+1) because MPk cannot take
+       it down in time (G1 1.20 V at ss, 1.14 V at ff; G2-G4 0.66-0.74 V;
+       G5 0.48-0.56 V over N6).
+     - high
+     - A 100 fF MIM from N(k+1) to Gk cut it to 0.16-0.22 V but slowed the
+       ss ramp from 2.24 to 2.94 us: rejected. MPk at 2 um took it to
+       0.53-0.90 V (W1, attempt 3). Left: an early phase that takes Gk low
+       before N(k+1) falls.
+     - rows well_forward, rating_ff
+     - Open (W1).
+   * - W-3
+     - Start-up and re-enable: N5 to -0.50 V (ss) and -0.59 V (ff) at the
+       first CKA fall, N2 and N4 to -0.18 to -0.44 V at the first CKB fall,
+       onto the substrate n+ and the deep n-wells.
+     - high
+     - Proposed: precharge VOUT from VIN and hold both clocks low until the
+       precharge is done, then start with CKA rising. Not built.
+     - rows well_forward, rating_ff
+     - Open (W1, design note K4).
+   * - W-4
+     - Skip-mode park: the midpoint resistors of C6 (20 Mohm to CKB) drain
+       N6 with about 7 us, so after a 3 us park at ss N6 (5.58 V) sits
+       under N5 (5.95 V) and G5 stands 0.81 V over N6, 1.2 V at the first
+       edge of the burst.
+     - high
+     - No DC path from N6 (the midpoint biased from a node at its own
+       level), or a refresh of N6 during the park. Not built.
+     - rows well_forward, rating_ff; the stress bench has no long park
+     - Open. The first cut has the same C6 and midpoint resistors.
+   * - W-5
+     - Disable: G1, G3, G5 float at 0.6-1.0 V once the nodes reach 0, so Gk
+       stands 0.57-0.68 V over N(k+1) through power-down at ss; 1.13 V at
+       the disable edge at ff.
+     - high
+     - Gk pull-downs on ENB, W/L 0.42/2 like the p-well pull-downs: 0.19 V
+       or less in the reviewer's run. Not built.
+     - rows well_forward, rating_ff
+     - Open.
+   * - W-6
+     - The deep n-well at Nk adds 32-54 fF to each node and 35 fF between
+       N(k-1) and Nk; N6's swing falls from 1.72 to 1.54 V and the ss
+       crossing from 1.89 to 2.24 us.
+     - medium
+     - Keep N6 and MP5 out of a deep n-well tied to N6.
+     - row ramp_3us
+     - Not adopted with the scheme.
+   * - W-7
+     - PWO over N5 at every CKA fall, 0.42-0.49 V: the same dead zone as
+       W-1, since MW1 needs VOUT - N5 > Vt.
+     - high
+     - As W-1.
+     - rows well_forward, rating_ff; output.sp (pwo_fwd_v)
+     - Open (design note O3).
+   * - W-8
+     - Ratings: the new ties put nothing at risk (3.7 V gate to drain, 8 V
+       deep n-well to substrate), but the precharge diodes MU5/MU6, drawn
+       with their source at N5/N6, see 6.0-6.2 V from gate to source.
+     - low
+     - Swap their drain and source, so that the gate-to-drain rating
+       applies.
+     - row restart_device_rating
+     - Not adopted with the scheme.
+
