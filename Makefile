@@ -4,6 +4,10 @@
 #   make bench B=ramp C=tt      one whole-IP bench at one corner (signoff sim)
 #   make block D=pump C=ss      one block bench (benches/blocks/D.sp) at one corner
 #   make blocks                 every block bench at tt, ss and ff, log in build/blocks/results.txt
+#   make crossings              each block's shortest bench and the stress bench at the crossing corners (outside CI)
+#   make cases                  the test raw files in tests/cases/ from the decks beside them
+#   make layout                 build/layout/jb_pump.gds; prints the drawn well areas for javboost.sp
+#   make layout-plot            doc/plots/jb_pump_layout.png from that GDS
 #   make test                   the project's tests (pytest)
 #   make signoff                the whole sign-off run (what CI runs)
 PYTHON ?= python3
@@ -13,7 +17,7 @@ C ?= tt
 
 LOGIC := build/logic/jb_ctrl.spice build/logic/bench_cells.spice
 
-.PHONY: logic main bench block blocks test signoff clean pydeps plots
+.PHONY: logic main bench block blocks crossings test signoff clean pydeps plots cases layout layout-plot
 
 # the Python packages the project imports (PyPI)
 pydeps:
@@ -52,6 +56,26 @@ blocks: logic
 	done; done
 	cat build/blocks/results.txt
 
+# crossings of process, supply, temperature and passives (tools/blockrun):
+# the shortest deck of each block that shows it working, and the whole-IP
+# stress bench with its post script. Three jobs at a time, stress runs first
+# because they take longest. Log in build/crossings/results.txt, figures in
+# doc/crossings.md.
+CROSSING_CORNERS := ss_passives_high ff_low_supply ff_passives_low
+CROSSING_DECKS   := benches/stress.sp benches/blocks/pump_ramp.sp benches/blocks/clkgen.sp \
+                    benches/blocks/output.sp benches/blocks/comparator.sp benches/blocks/divider.sp
+
+crossings: logic
+	mkdir -p build/crossings
+	for d in $(CROSSING_DECKS); do for c in $(CROSSING_CORNERS); do echo "$$d $$c"; done; done | \
+	  xargs -P 3 -L 1 sh -c 'n=$$(basename $$0 .sp)_$$1; \
+	    post=; [ $$0 = benches/stress.sp ] && post="python3 javboost/measure.py stress"; \
+	    { echo "== $$0 $$1"; POST="$$post" tools/blockrun $$0 $$1 build/crossings/$$n 2>&1 || echo "FAILED $$0 $$1"; } \
+	    > build/crossings/$$n.txt'
+	for d in $(CROSSING_DECKS); do for c in $(CROSSING_CORNERS); do \
+	  cat build/crossings/$$(basename $$d .sp)_$$c.txt; done; done > build/crossings/results.txt
+	cat build/crossings/results.txt
+
 # doc/plots/: the datasheet's curves, drawn from the raw files of the last
 # whole sign-off run (make signoff, or CI's) in RUN
 RUN ?= build/signoff/javboost/spec
@@ -61,6 +85,23 @@ plots: pydeps
 	  $(RUN)/regulate/tt/regulate.raw:tt $(RUN)/regulate/ss/regulate.raw:ss $(RUN)/regulate/ff/regulate.raw:ff
 	$(PYTHON) tools/plot.py vout doc/plots/disable.png "disable bench, tt, schematic" $(RUN)/disable/tt/disable.raw
 	$(PYTHON) tools/plot.py vout doc/plots/restart.png "restart bench, tt, schematic" $(RUN)/restart/tt/restart.raw
+
+# the drawn pump core; both scripts need the Python that has KLayout's module (PYTHON_EXE)
+layout:
+	$(PYTHON_EXE) layout/draw_jb_pump.py build/layout/jb_pump.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_jb_pump.py build/layout/jb_pump.gds doc/plots/jb_pump_layout.png
+
+# tests/cases/NAME.raw is written by ngspice from tests/cases/NAME.sp
+CASES := rc_cross sawtooth supply bursts
+
+cases:
+	mkdir -p build/cases
+	cd tests/cases && for d in $(CASES); do \
+	  rm -f $$d.raw; \
+	  ngspice -b $$d.sp > ../../build/cases/$$d.log 2>&1 && test -s $$d.raw || exit 1; \
+	done
 
 test: pydeps
 	$(PYTHON) -m pytest -q tests

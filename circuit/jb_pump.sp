@@ -18,7 +18,6 @@ XMENP ENB EN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8
 XMENN ENB EN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ~420 ohm at ss, so VIN dips < 0.15 V under the ~0.3 mA stage-1 peaks
 XMPIN VIN ENB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58
-CWVIN VIN VSS 20f $ wire est.: VIN bus along the input switch
 
 * stage 1
 * W=4: wider conducts more back at each falling edge (design note A5)
@@ -37,9 +36,6 @@ XMWC1 VIN N2 NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4
 XMWD1 N2 VIN NW1 NW1 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 3.6 pF, (42.3+0.15)^2 um^2 at 2 fF/um^2
 XC1 N1 CKA sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
-CBP1 CKA VSS 29f $ MIM bottom plate (metal3, 1800 um^2, 170 um edge) to substrate
-CWN1 N1 VSS 10f $ wire est.
-CWG1 G1 VSS 3f $ wire est.
 
 * stage 2
 XMS2 N1 G2 N2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -51,9 +47,6 @@ XMWB2 N2 N1 PW2 PW2 sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd
 XMWC2 N1 N3 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMWD2 N3 N1 NW2 NW2 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XC2 N2 CKB sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
-CBP2 CKB VSS 29f $ MIM bottom plate to substrate
-CWN2 N2 VSS 10f $ wire est.
-CWG2 G2 VSS 3f $ wire est.
 
 * stage 3
 XMS3 N2 G3 N3 PW3 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,9 +59,6 @@ XMWC3 N2 N4 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XMWD3 N4 N2 NW3 NW3 sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * at most 4.1 V across (stress bench, ff): one MIM
 XC3 N3 CKA sky130_fd_pr__cap_mim_m3_1 w=42.3 l=42.3
-CBP3 CKA VSS 29f $ MIM bottom plate to substrate
-CWN3 N3 VSS 10f $ wire est.
-CWG3 G3 VSS 3f $ wire est.
 
 * stage 4
 XMS4 N3 G4 N4 PW4 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -85,9 +75,6 @@ XC4B N4 M4 sky130_fd_pr__cap_mim_m3_2 w=59.8 l=59.8
 * 10 Mohm a plate sets the midpoint's DC level; R*C ~130 us
 XR4A M4 CKB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 XR4B N4 M4 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-CBP4 CKB VSS 54f $ MIM bottom plate (metal3, 3600 um^2, 240 um edge) to substrate
-CWN4 N4 VSS 10f $ wire est.
-CWG4 G4 VSS 3f $ wire est.
 
 * stage 5
 XMS5 N4 G5 N5 PW5 sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -102,9 +89,6 @@ XC5A M5 CKA sky130_fd_pr__cap_mim_m3_1 w=59.8 l=59.8
 XC5B N5 M5 sky130_fd_pr__cap_mim_m3_2 w=59.8 l=59.8
 XR5A M5 CKA VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 XR5B N5 M5 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-CBP5 CKA VSS 54f $ MIM bottom plate to substrate
-CWN5 N5 VSS 10f $ wire est.
-CWG5 G5 VSS 3f $ wire est.
 
 * bootstrap node N6
 * MB6 only refills MP5's and G5's charge each cycle (~0.1 pC)
@@ -116,8 +100,6 @@ XC6A M6 CKB sky130_fd_pr__cap_mim_m3_1 w=17.2 l=17.2
 XC6B N6 M6 sky130_fd_pr__cap_mim_m3_2 w=17.2 l=17.2
 XR6A M6 CKB VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
 XR6B N6 M6 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1356
-CBP6 CKB VSS 7f $ MIM bottom plate (296 um^2, 69 um edge) to substrate
-CWN6 N6 VSS 5f $ wire est.
 
 * disable
 * jb_clkgen holds CKA = CKB = 0 while EN is low, so the first edge after
