@@ -81,10 +81,10 @@ crossings: logic
 RUN ?= build/signoff/javboost/spec
 plots: pydeps
 	mkdir -p doc/plots
-	$(PYTHON) tools/plot.py vout doc/plots/regulate.png "regulate bench (ramp, then 2 us at 10 uA), schematic" \
+	$(PYTHON) tools/plot.py vout doc/plots/regulate.png "regulate bench (ramp, then 2 us at 10 uA), extracted pump core" \
 	  $(RUN)/regulate/tt/regulate.raw:tt $(RUN)/regulate/ss/regulate.raw:ss $(RUN)/regulate/ff/regulate.raw:ff
-	$(PYTHON) tools/plot.py vout doc/plots/disable.png "disable bench, tt, schematic" $(RUN)/disable/tt/disable.raw
-	$(PYTHON) tools/plot.py vout doc/plots/restart.png "restart bench, tt, schematic" $(RUN)/restart/tt/restart.raw
+	$(PYTHON) tools/plot.py vout doc/plots/disable.png "disable bench, tt, extracted pump core" $(RUN)/disable/tt/disable.raw
+	$(PYTHON) tools/plot.py vout doc/plots/restart.png "restart bench, tt, extracted pump core" $(RUN)/restart/tt/restart.raw
 
 # the drawn pump core; both scripts need the Python that has KLayout's module (PYTHON_EXE)
 layout:

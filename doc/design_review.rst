@@ -11,9 +11,10 @@ the coverage of a row falls short and no row fails by itself, and low where
 nothing has yet been shown to fail.
 
 Whole-IP figures are from the last whole sign-off run (``signoff run
-signoff/javboost.toml`` as .ci/run calls it, schematic netlists), called the
-sign-off run below. Block figures are from ``tools/blockrun`` on the named
-deck of benches/blocks/, schematic netlists. Open rows stand in
+signoff/javboost.toml`` as .ci/run calls it, the drawn jb_pump extracted and
+the other blocks as schematics), called the sign-off run below. Block
+figures are from ``tools/blockrun`` on the named deck of benches/blocks/,
+schematic netlists. Open rows stand in
 signoff/pending with their reason.
 
 .. list-table::
@@ -33,8 +34,8 @@ signoff/pending with their reason.
      - Bootstrap node N6 on CKB, charged from N5, as MP5's high rail.
      - pump_ramp.sp (vgs_ms1..5); rows ramp_3us, vout_20u_slow
      - Met. MS5 has 1.34 V of gate drive at ss against 2.35-2.48 V for
-       MS1-MS4 (pump_ramp.sp, ss). Ramp 2.457 us at ss, 6.466 V (-40 C) and
-       6.459 V (125 C) at 20 uA (sign-off run).
+       MS1-MS4 (pump_ramp.sp, ss). Ramp 2.737 us at ss, 6.464 V (-40 C) and
+       6.464 V (125 C) at 20 uA (sign-off run).
    * - R2
      - Regulation at ff, ramp at ss: the output diode's body has no legal
        tie (past its Vbs rating, forward, or 1.3 V of body effect).
@@ -51,7 +52,7 @@ signoff/pending with their reason.
      - high
      - 3.6 pF stages and start-up diodes at W = 4 (design note A6).
      - rows ramp_3us, model_ramp_agree
-     - Row met: 2.457 us at ss (sign-off run). The plan's 2.2 us schematic
+     - Row met: 2.737 us at ss (sign-off run). The plan's 2.2 us schematic
        budget is missed by 0.26 us, 0.15 us of it from the wide n-well
        selectors (design note W1). model_ramp_agree is open: the model is
        not built.
@@ -65,8 +66,8 @@ signoff/pending with their reason.
      - divider.sp (lag_ns, ratio_flat_pct); rows ripple, main_all
      - Met. The tap leads a 5 V/us ramp by 9.4 ns at tt, 9.5 ns at ff and
        10.2 ns at ss, 0.2 ns past the 10 ns budget; the ratio is 4.3 % high
-       at 40 MHz (divider.sp, tt, ss, ff). Ripple 75.7-144.5 mV and mean
-       6.472-6.497 V at every corner (sign-off run).
+       at 40 MHz (divider.sp, tt, ss, ff). Ripple 72.6-144.6 mV and mean
+       6.472-6.498 V at every corner (sign-off run).
    * - R5
      - Every corner and cycle: with CKA equal to CKB each switch conducts
        backwards.
@@ -86,8 +87,8 @@ signoff/pending with their reason.
        junction diodes at drawn area in javboost.sp.
      - stress bench (well_fwd_v); rows powerdown_125c, rating_ff,
        well_forward
-     - Open. Power-down 0.017-0.120 uA at 125 C with the junction diodes in
-       (sign-off run). Well forward bias 1.11 V at ff (stress bench, sign-off
+     - Open. Power-down 0.018-0.128 uA at 125 C with the junction diodes in
+       (sign-off run). Well forward bias 1.08 V at ff (stress bench, sign-off
        run); rows rating_ff and well_forward in signoff/pending.
    * - R7
      - powerdown_125c at ff: a kit buffer toggling on the measured supply
@@ -96,7 +97,7 @@ signoff/pending with their reason.
      - The bench's CLK and EN buffers run from their own supply VBUF; the
        figure is i(vdd) alone.
      - benches/fixture.inc; row powerdown_125c
-     - Met: 0.120 uA at ff 125 C (sign-off run).
+     - Met: 0.128 uA at ff 125 C (sign-off run).
    * - R8
      - Disable at ss, ratings at ff: the discharge switch's level shifter
        has no rail.
@@ -113,8 +114,9 @@ signoff/pending with their reason.
        res_xhigh_po path at each midpoint.
      - stress bench; row rating_ff; the ss crossing (R14)
      - Met at ff: worst MIM 4.1 V (C3, 0.82 of 5.0 V), series pairs C4
-       2.6 V, C5 3.1 V, C6 3.4 V per MIM (sign-off run, stress bench). The
-       ss -40 C crossing has not been run.
+       2.6 V, C5 3.1 V, C6 3.4 V per MIM (an earlier sign-off run, stress
+       bench, schematic). At the crossings every device stays within 0.81
+       of its rating (stress bench, schematic, doc/crossings.md).
    * - R10
      - Regulation at ff, every edge: each p-well is coupled up while its
        lower node falls (0.59-0.62 V forward, PWO 0.48 V).
@@ -154,9 +156,12 @@ signoff/pending with their reason.
      - Each block's shortest bench and the stress bench at the crossings,
        outside CI, with the results recorded.
      - ``make crossings``
-     - Open: the block benches have run at the three crossings
-       (doc/crossings.md), and the stress and pump benches wait for the
-       pump rework.
+     - Run (doc/crossings.md, schematic). Every device within 0.81 of its
+       rating, the IP regulates at all three, and the ramp crosses in
+       1.2-2.1 us. Not met there, as at the CI corners: the well forward
+       bias (W1), the comparator's hysteresis at ss (P6), PWO at ss (O3) and
+       the divider's lead with low resistors (D4). The driver edge at ss
+       with passives high was mended (C4).
    * - R15
      - EN rises with GCLK held low: CKB still rises, and its first fall
        takes N2 and N4 to -0.9 and -1.1 V at ff.
@@ -172,7 +177,7 @@ signoff/pending with their reason.
        is static while EN is low.
      - row powerdown_125c
      - Open, for the logic work. The present jb_ctrl has no flop on CLK
-       and the row is met (0.120 uA at ff, sign-off run).
+       and the row is met (0.128 uA at ff, sign-off run).
    * - R17
      - Ramp at every corner: the stage-gain equation alone gives 1.84,
        1.16 and 0.83 us against 2.46, 1.46 and 1.06 us at ss, tt and ff.
@@ -214,7 +219,7 @@ signoff/pending with their reason.
      - The stress bench counts every junction's forward bias against
        0.3 V; wider n-well selectors (design note W1).
      - rows rating_ff, well_forward
-     - Open. 1.11 V forward, rating_ratio 3.71 (sign-off run, stress bench
+     - Open. 1.08 V forward at ff (1.18 V at tt and ss), rating_ratio 3.60 (sign-off run, stress bench
        at ff); design note W1.
    * - L1
      - An EN edge while CLK is high cuts a short GCLK phase, because EN is

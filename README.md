@@ -24,76 +24,94 @@ Top level: `.subckt javboost VDD VSS CLK EN VREF IBIAS VOUT` in
 circuit/javboost.sp. Blocks, one a file: circuit/jb_pump.sp, jb_clkgen.sp,
 jb_output.sp, jb_divider.sp, jb_comparator.sp (hand-written SPICE on the
 kit's devices), logic/jb_ctrl.sv (SystemVerilog, synthesised by Yosys onto
-sky130_fd_sc_hd and simulated as the kit's transistor netlists). The plan of
-record, requirements and review are the project's steering documents; the
-project's own review table is doc/design_review.rst and its design failures
-are in doc/design-notes.md.
+sky130_fd_sc_hd and simulated as the kit's transistor netlists). The review
+table is doc/design_review.rst, the design failures met so far are in
+doc/design-notes.md, and the crossing corners are in doc/crossings.md. The
+pump core is drawn (layout/draw_jb_pump.py, 443 x 106 um):
+
+![jb_pump layout](doc/plots/jb_pump_layout.png)
 
 ## Results
 
 Every figure below is from one whole sign-off run (`signoff run
-signoff/javboost.toml`, as .ci/run calls it, on a clean clone, with the circuits, benches and configuration of this
-commit), on the **schematic** netlists: every
-analog block as the kit's transistors, resistors and capacitors with junction
-areas and estimated wire loads, the logic as the kit's cell netlists. No
-layout is drawn yet, so the rows that name the extracted core are met on the
-schematic only. Corners (signoff/javboost.limits.toml): tt 1.8 V 27 C; ss
-1.62 V -40 C, res and cap low; ff 1.98 V 125 C, res and cap high.
+signoff/javboost.toml`, as .ci/run calls it, on a clean clone, with the
+circuits, benches and configuration of this commit). jb_pump is the drawn
+core's capacitance-only extraction (build/layout/jb_pump.gds from
+layout/draw_jb_pump.py, extracted by signoff); jb_clkgen, jb_output,
+jb_divider and jb_comparator are their schematics with junction areas, and
+the logic is the kit's cell netlists. signoff labels these rows "on the
+schematic" because not every block is drawn. Corners
+(signoff/javboost.limits.toml): tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap
+low; ff 1.98 V 125 C, res and cap high.
 
 | Row (bench.figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.480 | 6.472 | 6.497 | met (main_tt, main_all) |
-| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 89.4 | 75.7 | 144.5 | met |
-| Supply current at 10 uA (regulate.idd_ua) | <= 450 uA | 170.8 | (196.0) | (162.4) | met at tt, the row's corner |
-| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.456 | 2.457 | 1.058 | met on the schematic |
-| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.450 | 2.449 | 1.072 | met |
-| Mean output at 20 uA (load20.vout_mean_v) | >= 6.3 V | | 6.466 (-40 C), 6.459 (125 C) | | met |
+| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.479 | 6.472 | 6.498 | met (main_tt, main_all) |
+| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 92.5 | 72.6 | 144.6 | met |
+| Supply current at 10 uA (regulate.idd_ua) | <= 450 uA | 178.3 | | | met at tt, the row's corner |
+| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.481 | 2.737 | 1.059 | met, extracted core |
+| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.475 | 2.745 | 1.072 | met |
+| Mean output at 20 uA (load20.vout_mean_v) | >= 6.3 V | | 6.464 (-40 C), 6.464 (125 C) | | met |
 | Below 0.5 V after disable (disable.t_below_0v5_us) | <= 2 us | 0.180 | 0.238 | 0.159 | met |
-| Power-down current, 125 C (powerdown.idd_ua) | <= 2 uA | 0.027 | 0.017 | 0.120 | met |
-| Worst share of rating (stress.rating_ratio) | <= 1 | | | 3.71 | **not met**: well junctions forward by up to 1.11 V; every device voltage and MIM is within rating (0.82 of it: row restart_device_rating, met) |
+| Power-down current, 125 C (powerdown.idd_ua) | <= 2 uA | 0.029 | 0.018 | 0.128 | met |
+| Worst device or MIM voltage over rating (stress.device_ratio) | <= 1 | | | 0.818 | met (restart_device_rating) |
+| Worst share of rating (stress.rating_ratio) | <= 1 | | | 3.60 | **not met**: well junctions forward |
+| Worst well or body junction forward bias (stress.well_fwd_v) | <= 0.3 V | 1.175 | 1.182 | 1.079 | **not met**, out of reach after three attempts (design note W1) |
+| Comparator offset, mean -+ 3 sigma of 30 samples (comparator_offset.offset_mv) | +-6 mV | -4.64 / +5.35 | -4.46 / +5.84 | -5.40 / +4.97 | met |
+| Divider ratio error at 0.65 V, mean -+ 3 sigma of 30 samples (divider_ratio.ratio_err_pct) | +-0.5 % | -0.41 / +0.45 | | | met (tt, the row's corner) |
 | Mean +- 3-sigma offset and mismatch (model.*) | 6.3-6.7 V | | | | not built (model bench) |
 | Model ramp against transistors (model.ramp_error_pct) | <= 10 % | | | | not built |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met (Icarus, RTL and netlist) |
 | Stock flow of jb_ctrl: violations; slack slow/fast setup, hold (5 % derate) | 0; >= 0 ns | 0; 4.81 / 5.20, 1.02 / 0.93 | | | met (OpenROAD, sky130hd) |
-| Stretch: efficiency at 20 uA (load20.efficiency_pct) | >= 25 % | 27.6 | | | met (gates nothing) |
-| Stretch: crossing at tt (ramp.t_cross_us) | <= 1.5 us | 1.456 | | | met on the schematic (gates nothing) |
+| Stretch: efficiency at 20 uA (load20.efficiency_pct) | >= 25 % | 26.6 | | | met (gates nothing) |
+| Stretch: crossing at tt (ramp.t_cross_us) | <= 1.5 us | 1.481 | | | met, extracted core (gates nothing) |
 
-Figures in brackets are printed at corners their row does not name. What is
-not met or not built, and why, is in signoff/pending. The curves are in
-doc/datasheet.md (doc/plots/, drawn by `make plots` from that run's raw
-files).
+The drawn pump (signoff/jb_pump.toml, its own run in CI) has zero DRC
+errors in KLayout's and Magic's decks, matches its schematic in LVS, and
+crosses 6.3 V at 1.39 us on its own bench at tt (pump_ramp_drawn.t_cross_us,
+extracted core, schematic jb_clkgen and jb_output). The crossing corners
+outside CI are in doc/crossings.md. What is not met or not built, and why, is
+in signoff/pending. The curves are in doc/datasheet.md (doc/plots/, drawn by
+`make plots` from that run's raw files).
 
 ![VOUT in the regulate bench at tt, ss and ff](doc/plots/regulate.png)
 
 ## Sign-off
 
-`signoff` (installed on the project's machines; `signoff help`) is a tool the
-project needs: it runs the benches of signoff/javboost.toml at the corners of
-the locked limits (signoff/javboost.limits.toml, an unchanged copy of the
-lock) and judges every row. Its last line is the verdict, and only
+`signoff` is installed on the project's machines (`signoff help` describes
+it). It runs the benches of signoff/javboost.toml at the corners of the
+locked limits (signoff/javboost.limits.toml, an unchanged copy of the lock)
+and judges every row. Its last line is the verdict, and only
 **SIGNOFF PASS** is signed off. Until then the run ends SIGNOFF OPEN, and
 everything not met or not built stands in signoff/pending with its reason.
 
 ## Use
 
 On a fresh machine with the kit, ngspice, Yosys and signoff, two commands do
-all the set-up (each installs the Python packages it needs from PyPI and
-builds the logic netlist):
+all the set-up. Each installs the Python packages it needs from PyPI, and
+`make main` also builds the logic netlist.
 
     make main     # the regulate bench at tt: prints its figures, writes build/main/vout.png
     make test     # the project's tests
 
 Other targets: `make bench B=ramp C=ss` (one whole-IP bench at one corner),
 `make block D=divider C=ff` (one block bench, benches/blocks/), `make blocks`
-(every block bench at every corner), `make signoff` (what CI runs). CI is
-.ci/run: it installs pytest and matplotlib, builds the logic, runs `make test`
-and `signoff run` on each configuration in signoff/, then prints
+(every block bench at every corner), `make layout` (draws jb_pump into
+build/layout/jb_pump.gds and prints its well areas), `make crossings` (the
+crossing corners of doc/crossings.md, outside CI), `make signoff` (what CI
+runs) and `make cases` (regenerates the ngspice raw files in tests/cases/
+that the tests read). CI runs .ci/run, which installs pytest and matplotlib,
+builds the logic and the pump layout, runs `make test` and `signoff run` on
+each configuration in signoff/ (javboost.toml, the whole IP; jb_pump.toml,
+the drawn pump's DRC, LVS, extraction and its own row), then prints
 signoff/pending and the run's wall time.
 
 ## Layout of the repository
 
-circuit/ (SPICE, one block a file, top javboost.sp), logic/ (SystemVerilog,
-synthesis script), benches/ (whole-IP ngspice decks and their shared
+circuit/ (SPICE, one block a file, top javboost.sp), layout/ (the klayout.db
+script that draws jb_pump, and its plot), logic/ (SystemVerilog, synthesis
+script), benches/ (whole-IP ngspice decks and their shared
 fixture; benches/blocks/ the block benches), javboost/measure.py (reads the
 raw files, prints the figures), tools/ (block bench runner, logic netlister,
-plots), tests/ (known-waveform tests of measure.py), signoff/, doc/.
+plots), tests/ (tests of measure.py on known waveforms and, in tests/cases/,
+on small ngspice runs), signoff/, doc/.

@@ -1,4 +1,4 @@
-# javboost datasheet (preliminary: schematic figures)
+# javboost datasheet (preliminary)
 
 6.5 V EEPROM program-voltage generator for SKY130: a five-stage all-NMOS
 charge-transfer-switch pump with backward control, regulated in skip mode by
@@ -6,9 +6,9 @@ a comparator on a res_xhigh_po/MIM divider.
 
 Every figure names its bench and netlist. "Whole IP" figures come from the
 whole sign-off run of .ci/run (`signoff run signoff/javboost.toml`) on a clean
-clone, schematic netlists; block figures from `make blocks`
-(tools/blockrun, schematic). No layout is drawn yet: nothing here is
-extracted.
+clone, with the drawn pump core extracted (capacitance only) and the other
+blocks as schematics; block figures from `make blocks` (tools/blockrun,
+schematic). Only jb_pump is drawn (doc/plots/jb_pump_layout.png).
 
 ## Pins
 
@@ -26,25 +26,26 @@ extracted.
 VDD 1.62-1.98 V, -40 to 125 C. Corners: tt 1.8 V 27 C; ss 1.62 V -40 C,
 resistors and capacitors low; ff 1.98 V 125 C, resistors and capacitors high.
 
-## Characteristics (whole IP, schematic)
+## Characteristics (whole IP, extracted pump core)
 
 | Parameter | Condition | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Mean VOUT in regulation | 10 uA, regulate bench | 6.480 V | 6.472 V | 6.497 V | 6.3-6.7 V |
-| Ripple, peak to peak | 10 uA, regulate bench | 89 mV | 76 mV | 145 mV | <= 400 mV |
-| Supply current | 10 uA, regulate bench | 171 uA | 196 uA | 162 uA | <= 450 uA (tt) |
-| First 6.3 V crossing | from EN, ramp bench | 1.46 us | 2.46 us | 1.06 us | <= 3 us |
-| Crossing after a 1 us disable | restart bench | 1.45 us | 2.45 us | 1.07 us | <= 3 us |
-| Mean VOUT at 20 uA | load20 bench, ss at -40 / 125 C | | 6.466 / 6.459 V | | >= 6.3 V |
-| Efficiency at 20 uA | load20 bench | 27.6 % | | | >= 25 % (stretch) |
+| Mean VOUT in regulation | 10 uA, regulate bench | 6.479 V | 6.472 V | 6.498 V | 6.3-6.7 V |
+| Ripple, peak to peak | 10 uA, regulate bench | 92 mV | 73 mV | 145 mV | <= 400 mV |
+| Supply current | 10 uA, regulate bench | 178 uA | | | <= 450 uA (tt) |
+| First 6.3 V crossing | from EN, ramp bench | 1.48 us | 2.74 us | 1.06 us | <= 3 us |
+| Crossing after a 1 us disable | restart bench | 1.47 us | 2.74 us | 1.07 us | <= 3 us |
+| Mean VOUT at 20 uA | load20 bench, ss at -40 / 125 C | | 6.464 / 6.464 V | | >= 6.3 V |
+| Efficiency at 20 uA | load20 bench | 26.6 % | | | >= 25 % (stretch) |
 | VOUT below 0.5 V after disable | disable bench | 0.18 us | 0.24 us | 0.16 us | <= 2 us |
-| Power-down supply current | 125 C, clock running | 0.027 uA | 0.017 uA | 0.120 uA | <= 2 uA |
+| Power-down supply current | 125 C, clock running | 0.029 uA | 0.018 uA | 0.128 uA | <= 2 uA |
 | Worst device voltage / rating | stress bench | | | 0.82 | <= 1 |
-| Worst well-junction forward bias | stress bench | | | 1.11 V | <= 0.3 V (not met) |
+| Worst well-junction forward bias | stress bench | 1.18 V | 1.18 V | 1.08 V | <= 0.3 V (not met) |
 
 Not yet characterised: the regulation error with 3-sigma comparator offset
-and divider mismatch (the model bench is not built); extracted-layout
-figures.
+and divider mismatch (the model bench is not built). The ramp at ss is
+2.74 us with the drawn core against 2.46 us on the pump's schematic with its
+wire estimates, because the drawn wiring and MIM units load every node more.
 
 ![VOUT, regulate bench at tt, ss, ff](plots/regulate.png)
 
@@ -58,17 +59,20 @@ the whole sign-off run named above.
 ## Blocks (block benches, schematic)
 
 From tools/blockrun on each deck in benches/blocks/ (`make blocks`; the pump
-rows rerun alone after the last pump change), schematic, this commit's circuits; limits are the plan's block budgets.
+and clkgen rows rerun alone after their last change), schematic, this
+commit's circuits; limits are the plan's block budgets. The pump's schematic
+holds no wire loads (the drawn core's extraction carries them) and its well
+junctions are at the drawn areas.
 
 | Block: figure (deck) | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| pump: ramp to 6.3 V, open loop, 20 pF + 11 uA (pump_ramp) | 1.36 us | 2.31 us | 0.99 us | <= 2.2 us at ss |
-| pump: MS1-MS4 / MS5 gate drive while transferring (pump_ramp) | 2.87-2.98 / 1.86 V | 2.35-2.48 / 1.34 V | 3.30-3.38 / 2.38 V | MS5 on (R1) |
-| pump: reverse charge per cycle, share of forward (pump_ramp) | 7.6-20.7 % | 5.6-18.5 % | 8.3-20.6 % | <= 5 % (not met) |
-| pump: worst well forward bias, whole run / last 300 ns (pump_ramp) | 1.26 / 0.78 V | 1.24 / 0.85 V | 1.13 / 0.86 V | <= 0.3 V (not met) |
-| pump: worst MIM voltage up to VOUT = 6.7 V (pump_ramp) | 4.03 V | 3.99 V | 3.96 V | <= 5.0 V |
-| clkgen: dead time, rise / fall (clkgen) | 0.41 / 0.41 ns | 0.67 / 0.67 ns | 0.37 / 0.37 ns | 0.2-1 ns |
-| clkgen: driver edge 10-90 %, slower edge (clkgen) | 0.70 ns | 0.87 ns | 0.81 ns | <= 1 ns at ss |
+| pump: ramp to 6.3 V, open loop, 20 pF + 11 uA (pump_ramp) | 1.31 us | 2.06 us | 0.96 us | <= 2.2 us at ss |
+| pump: MS1-MS4 / MS5 gate drive while transferring (pump_ramp) | 2.96-3.04 / 1.96 V | 2.49-2.59 / 1.46 V | 3.38-3.43 / 2.48 V | MS5 on (R1) |
+| pump: reverse charge per cycle, share of forward (pump_ramp) | 6.9-15.8 % | 5.3-15.0 % | 7.3-16.4 % | <= 5 % (not met) |
+| pump: worst well forward bias, whole run / last 300 ns (pump_ramp) | 1.20 / 0.78 V | 1.19 / 0.86 V | 1.06 / 0.83 V | <= 0.3 V (not met) |
+| pump: worst MIM voltage up to VOUT = 6.7 V (pump_ramp) | 4.02 V | 3.97 V | 3.95 V | <= 5.0 V |
+| clkgen: dead time, rise / fall (clkgen) | 0.39 / 0.39 ns | 0.64 / 0.64 ns | 0.35 / 0.35 ns | 0.2-1 ns |
+| clkgen: driver edge 10-90 %, slower edge (clkgen) | 0.70 ns | 0.77 ns | 0.81 ns | <= 1 ns at ss |
 | clkgen: power-down current, GCLK toggling (clkgen_pd) | 0.0014 uA | 0.0014 uA | 0.065 uA | <= 0.8 uA at ff 125 C |
 | clkgen: parked phases, GCLK stopped low (clkgen_pd) | CKA 0, CKB VDD | same | same | CKA != CKB |
 | output: diode drop at 20 uA (output) | 0.75 V | 0.81 V | 0.62 V | |

@@ -103,9 +103,11 @@ falls, N(k-1) and N(k+1) drop by alpha*VDD while Nk stays; Gk follows N(k+1)
 down through MPk, and MNk turns on only once N(k-1) has fallen by a
 threshold, so for a fraction of a ns MSk has ~2 V of gate drive and
 ~alpha*VDD of Vds backwards. The reverse charge grows with W. Fix: W = 4, the
-best of the sweep. Still open: reverse charge is 5.6-20.7 % of forward (pump
-block bench, last four cycles of the ramp, all corners, after W1's second attempt) against the 5 %
-budget; removing it takes a gate control that resolves before the edge (an
+best of the sweep. Still open: reverse charge is 5.3-16.4 % of forward (pump
+block bench, last four cycles of the ramp, tt, ss and ff, schematic with the
+drawn well areas and no wire estimates; 5.6-20.7 % with the estimates) against
+the 5 % budget. W1's third attempt did not bring the gate control that would
+lower it; removing it takes a gate control that resolves before the edge (an
 early phase from jb_clkgen, a four-phase scheme). A level-shifted pair input
 (Xk ~ Nk + Vt through a clamp diode, a MIM and a res_xhigh_po charger) cut
 the reverse charge to 0.4-4 % but slowed the ramp (4.5 V against 5.8 V at
@@ -194,6 +196,18 @@ gated by the DC node VIN (G1 0.75 V, N2 0.67 V over NW1); PW1 0.75 V over
 N1 and PW6 0.78 V over N5; the start-up and re-enable dead band (1.1-1.2 V);
 the MX substrate dips (0.85-0.9 V), which have to be prevented rather than
 clamped (a clamp would sink milliamps at 0.3 V).
+
+**A9. The drawn core is slower than the schematic.** With the pump
+extracted (capacitance only, 2660 fF of wiring), the ramp at ss takes
+2.74 us against 2.46 us on the schematic with its wire estimates (ramp
+bench, whole sign-off run), 9 % under the 3 us limit, and 1.48 us at tt
+against the stretch 1.5 us. The MIM units' fringe and the node tracks along
+the row load every node more than the 10 fF estimates did. The hold
+resistors of the series MIM pairs are drawn as 26 straight pieces each
+(156 res_xhigh_po in all), which makes every whole-IP run about 2.5 times
+slower than on the schematic (stress bench at ff: 16 min); the whole-IP
+benches carry minutes = 60. A single bent resistor per hold would cut that,
+if its extraction holds to the schematic's length.
 
 ## jb_clkgen
 
