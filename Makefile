@@ -8,6 +8,7 @@
 #   make cases                  the test raw files in tests/cases/ from the decks beside them
 #   make layout                 build/layout/jb_pump.gds; prints the drawn well areas for javboost.sp
 #   make layout-plot            doc/plots/jb_pump_layout.png from that GDS
+#   make records                the model's sweeps (load, supply, temperature), doc/model-records.md
 #   make test                   the project's tests (pytest)
 #   make signoff                the whole sign-off run (what CI runs)
 PYTHON ?= python3
@@ -17,7 +18,7 @@ C ?= tt
 
 LOGIC := build/logic/jb_ctrl.spice build/logic/bench_cells.spice
 
-.PHONY: logic main bench block blocks crossings test signoff clean pydeps plots cases layout layout-plot
+.PHONY: logic main bench block blocks crossings test signoff clean pydeps plots cases layout layout-plot records
 
 # the Python packages the project imports (PyPI)
 pydeps:
@@ -85,6 +86,8 @@ plots: pydeps
 	  $(RUN)/regulate/tt/regulate.raw:tt $(RUN)/regulate/ss/regulate.raw:ss $(RUN)/regulate/ff/regulate.raw:ff
 	$(PYTHON) tools/plot.py vout doc/plots/disable.png "disable bench, tt, extracted pump core" $(RUN)/disable/tt/disable.raw
 	$(PYTHON) tools/plot.py vout doc/plots/restart.png "restart bench, tt, extracted pump core" $(RUN)/restart/tt/restart.raw
+	$(PYTHON) tools/plot.py cycle doc/plots/limit_cycle.png "model bench, tt: transistors (extracted pump core) and model" \
+	  $(RUN)/model/tt/regulate/regulate.raw $(RUN)/model/tt/model_vout.txt
 
 # the drawn pump core; both scripts need the Python that has KLayout's module (PYTHON_EXE)
 layout:
@@ -92,6 +95,22 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/plot_jb_pump.py build/layout/jb_pump.gds doc/plots/jb_pump_layout.png
+
+# the model's records: its block fits at the three corners, and at tt against
+# supply and temperature (signoff sim --at), three runs at a time, then the
+# model's sweeps. The configuration is signoff/javboost.toml's cells with one
+# command bench.
+MODEL_CELLS := "jb_pump", "jb_clkgen", "jb_output", "jb_divider", "jb_comparator", "jb_ctrl"
+records: logic layout pydeps
+	mkdir -p build/records
+	sed -e '/^\[\[bench\]\]/,$$d' signoff/javboost.toml > build/records/records.toml
+	printf '[[bench]]\nname = "model_blocks"\ncommand = "python3 javboost/model.py blocks"\ncell = [%s]\nminutes = 60\n' \
+	  '$(MODEL_CELLS)' >> build/records/records.toml
+	printf '%s\n' "--corner tt --out build/records/tt" "--corner ss --out build/records/ss" \
+	  "--corner ff --out build/records/ff" "--corner tt --at vdd=1.62,1.98 --out build/records/tt_supply" \
+	  "--corner tt --at temp=-40,125 --out build/records/tt_temp" | \
+	  xargs -P 3 -L 1 signoff sim build/records/records.toml model_blocks || echo "records: a point failed; doc/model-records.md lists it"
+	$(PYTHON) javboost/model.py records build/records doc/model-records.md doc/plots/model_records.png
 
 # tests/cases/NAME.raw is written by ngspice from tests/cases/NAME.sp
 CASES := rc_cross sawtooth supply bursts

@@ -31,6 +31,11 @@ xdut VDD 0 CLK EN VREF IBIAS VOUT javboost
 * series-MIM midpoint (ss 125 C, load20). every node starts at 0 V with EN
 * low, so a 0 V nodeset only guides the solver to the true point.
 .nodeset v(xdut.xpump.m4)=0 v(xdut.xpump.m5)=0 v(xdut.xpump.m6)=0 v(xdut.xdiv.mid)=0 v(xdut.fb)=0
+* at ff the solver's first, direct newton attempt at the operating point
+* sends a node inside a drawn midpoint hold to ~1e85 V, where the kit's
+* res_xhigh_po expression overflows ("out of range for ^"); gmin stepping
+* alone, as ngspice falls back to, finds the same point (every node equal)
+.option noopiter
 
 * bench timer: FLAG latches when VOUT first reaches 6.3 V, then TM counts
 * microseconds at 1 V/us. decks time EN and the end of the run from it,

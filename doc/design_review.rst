@@ -4,8 +4,9 @@ Design review
 The table holds every review finding on javboost: R1-R9 from the review of
 the plan, R10-R14 from the review of the first cut, R15-R19 from the review
 of the well rework plan, cases 2.1 and 2.2 from the second reading of the
-plan, L1 from the logic bench, and W-1 to W-8 from the review of the
-well scheme of W1's third attempt. The state is that of this commit. Severity
+plan, L1 from the logic bench, W-1 to W-8 from the review of the
+well scheme of W1's third attempt, and S-1 to S-8 from the review of the
+start and stop scheme of design note L8. The state is that of this commit. Severity
 is high where a locked row or a device rating fails, medium where a budget or
 the coverage of a row falls short and no row fails by itself, and low where
 nothing has yet been shown to fail.
@@ -34,8 +35,8 @@ signoff/pending with their reason.
      - Bootstrap node N6 on CKB, charged from N5, as MP5's high rail.
      - pump_ramp.sp (vgs_ms1..5); rows ramp_3us, vout_20u_slow
      - Met. MS5 has 1.34 V of gate drive at ss against 2.35-2.48 V for
-       MS1-MS4 (pump_ramp.sp, ss). Ramp 2.737 us at ss, 6.464 V (-40 C) and
-       6.464 V (125 C) at 20 uA (sign-off run).
+       MS1-MS4 (pump_ramp.sp, ss). Ramp 2.759 us at ss, 6.465 V (-40 C) and
+       6.463 V (125 C) at 20 uA (sign-off run).
    * - R2
      - Regulation at ff, ramp at ss: the output diode's body has no legal
        tie (past its Vbs rating, forward, or 1.3 V of body effect).
@@ -52,10 +53,10 @@ signoff/pending with their reason.
      - high
      - 3.6 pF stages and start-up diodes at W = 4 (design note A6).
      - rows ramp_3us, model_ramp_agree
-     - Row met: 2.737 us at ss (sign-off run). The plan's 2.2 us schematic
+     - Row met: 2.759 us at ss (sign-off run). The plan's 2.2 us schematic
        budget is missed by 0.26 us, 0.15 us of it from the wide n-well
-       selectors (design note W1). model_ramp_agree is open: the model is
-       not built.
+       selectors (design note W1). model_ramp_agree is met at tt and ff
+       and open at ss (design note M3).
    * - R4
      - First crossing into regulation: a speed-up capacitor of tens of fF
        leaves the tap 0.2-1 us behind VOUT, so the window holds no skip
@@ -66,8 +67,8 @@ signoff/pending with their reason.
      - divider.sp (lag_ns, ratio_flat_pct); rows ripple, main_all
      - Met. The tap leads a 5 V/us ramp by 9.4 ns at tt, 9.5 ns at ff and
        10.2 ns at ss, 0.2 ns past the 10 ns budget; the ratio is 4.3 % high
-       at 40 MHz (divider.sp, tt, ss, ff). Ripple 72.6-144.6 mV and mean
-       6.472-6.498 V at every corner (sign-off run).
+       at 40 MHz (divider.sp, tt, ss, ff). Ripple 69.4-144.6 mV and mean
+       6.471-6.497 V at every corner (sign-off run).
    * - R5
      - Every corner and cycle: with CKA equal to CKB each switch conducts
        backwards.
@@ -77,7 +78,7 @@ signoff/pending with their reason.
      - clkgen.sp (dead time); pump_ramp.sp (rev_pct_1..5); ramp and ripple
        rows
      - Open. Dead time 0.37-0.67 ns (clkgen.sp, tt, ss, ff). Reverse charge
-       is 5.6-20.7 % of forward against 5 % (pump_ramp.sp, all corners,
+       is 5.3-16.4 % of forward against 5 % (pump_ramp.sp, all corners,
        design note A5). Ramp and ripple rows met (sign-off run).
    * - R6
      - Start-up, bursts, disable and power-down at 125 C: forward well
@@ -88,7 +89,7 @@ signoff/pending with their reason.
      - stress bench (well_fwd_v); rows powerdown_125c, rating_ff,
        well_forward
      - Open. Power-down 0.018-0.128 uA at 125 C with the junction diodes in
-       (sign-off run). Well forward bias 1.08 V at ff (stress bench, sign-off
+       (sign-off run). Well forward bias 1.09 V at ff (stress bench, sign-off
        run); rows rating_ff and well_forward in signoff/pending.
    * - R7
      - powerdown_125c at ff: a kit buffer toggling on the measured supply
@@ -148,7 +149,8 @@ signoff/pending with their reason.
      - Row well_forward at tt, ss and ff; the stress bench saves only the
        nodes of rated devices.
      - row well_forward
-     - Open: the row still runs at ff only (signoff/pending well_forward).
+     - Done: the row runs at tt, ss and ff (1.19 / 1.19 / 1.09 V, sign-off
+       run) and stays open with the wells (signoff/pending well_forward).
    * - R14
      - ss 1.62 V -40 C with passives high, ff 1.62 V 125 C: the ratings are
        not run at the crossings.
@@ -185,7 +187,9 @@ signoff/pending with their reason.
      - The model steps the start-up diodes and the pairs' turn-on, and fits
        a transfer efficiency and reverse-charge fraction per corner.
      - row model_ramp_agree
-     - Open, for the model work: the model is not built (signoff/pending).
+     - Met at tt (2.1 %) and ff (1.0 %), model bench on the extracted core.
+       Open at ss, where the model stays below 6.3 V (design notes M2, M3;
+       signoff/pending).
    * - R18
      - PWk's target moves at both edges, so no node for the deep n-well
        removes the coupling.
@@ -219,16 +223,21 @@ signoff/pending with their reason.
      - The stress bench counts every junction's forward bias against
        0.3 V; wider n-well selectors (design note W1).
      - rows rating_ff, well_forward
-     - Open. 1.08 V forward at ff (1.18 V at tt and ss), rating_ratio 3.60 (sign-off run, stress bench
+     - Open. 1.09 V forward at ff (1.19 V at tt and ss), rating_ratio 3.65 (sign-off run, stress bench
        at ff); design note W1.
    * - L1
      - An EN edge while CLK is high cuts a short GCLK phase, because EN is
-       an AND ahead of the clock gate.
-     - low
-     - None yet: not shown harmful. R16 asks for it to be shown on the
-       clkgen bench at every corner first.
-     - logic/tb_jb_ctrl.sv counts such phases (51 of its 104 EN edges)
-     - Open, for the logic work.
+       an AND ahead of the clock gate. On jb_clkgen (clkgen_runt.sp, tt /
+       ss / ff) that phase gives CKA pulses of 0.055 / 0.058 / 0.094 ns
+       and partial pulses up to 0.89 / 0.76 / 0.90 V, shorter than the
+       dead time: the pairs are left mid-rail.
+     - medium
+     - GCLK on whole phases only, with nothing clocked while EN is low.
+       Three schemes were built and none adopted (design note L8,
+       review S-1 to S-8); not built.
+     - logic/tb_jb_ctrl.sv counts such phases (51 of its 104 EN edges);
+       benches/blocks/clkgen_runt.sp
+     - Open (signoff/pending, logic-whole-phases).
 
 Cases of the second reading
 ---------------------------
@@ -349,3 +358,93 @@ direction for the next attempt, not built.
      - row restart_device_rating
      - Not adopted with the scheme.
 
+
+Review of the start and stop scheme
+-----------------------------------
+
+Attempt 2 of design note L8 (run_clock = CLK AND (EN OR hold), a flop on
+the rise and one on the fall, the kit's clock gate behind the second, and a
+new output CKEN as jb_clkgen's enable) was given, with the specification
+and the architecture only, to a reviewer that had no part in it. The
+reviewer worked EN edges, pulses and gaps at five points of the CLK period,
+CMP edges, start-up from 0 V at ss -40 C and ff 125 C, a re-enable 1 us
+after a disable, power-down and metastability by hand, with the kit's
+Liberty delays and the flow's STA logs; it simulated nothing. The scheme
+was not adopted, so each case below is a condition on the next one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - State
+   * - S-1
+     - An EN pulse across a CLK fall, or an EN fall in a low phase, leaves
+       a parked CKB and a whole GCLK phase with EN low: VIN is cut and the
+       node pull-downs are on, so N2 falls to about -0.5 V (ss) to -1.2 V
+       (ff) by hand estimate.
+     - high
+     - The pump's enable and CEN follow EN OR CKEN, so that the pump is
+       enabled as long as it is clocked.
+     - logic bench (EN pulses and gaps at every phase)
+     - Open: scheme not adopted.
+   * - S-2
+     - The second stage, cleared only while CLK is high, has removal slack
+       of -1.93 ns (ss) and -0.63 ns (ff) in the flow, and its clear races
+       the latches at the rise; STA does not time that race.
+     - high
+     - Clear it only while EN and the hold are both low; otherwise let it
+       fall on its clock.
+     - flow rows (hold slack)
+     - Open: scheme not adopted.
+   * - S-3
+     - Start-up: CKB parked about 11.5 ns before the first GCLK, with as
+       little as 2 ns of precharge when EN rises just before a CLK fall; the
+       start-up diodes are chained, so N2-N5 are near 0 V at the first CKB
+       fall (N4 about -1 V at ff by hand).
+     - high
+     - The pump's (R15, W-3); from the logic, a guaranteed precharge and a
+       short park.
+     - row well_forward
+     - Open, with R15.
+   * - S-4
+     - CKEN passes the second stage through a latch open in the low phase,
+       so an unresolved state reaches jb_clkgen with no time to settle; the
+       first stage has 0-12.5 ns, not at least 12.5 ns.
+     - medium
+     - CKEN from a latch open in the high phase.
+     - none yet
+     - Open: scheme not adopted.
+   * - S-5
+     - First GCLK 13-51 ns after EN; at the ramp bench 25 ns later than the
+       landed design, so ramp_1p5us (tt, 1.481 us) would be missed by about
+       6 ns.
+     - medium
+     - A start within one CLK period, or a faster pump.
+     - row ramp_1p5us
+     - Open: scheme not adopted.
+   * - S-6
+     - EN falling in skip mode: CEN switches the comparator off, CMP falls
+       and the clock gate gives a phase that skip mode had withheld.
+     - low
+     - CEN = EN OR CKEN.
+     - none yet
+     - Open: scheme not adopted.
+   * - S-7
+     - EN cutting run_clock races the clears by 0.03-0.1 ns of cell delay.
+     - low
+     - Delay EN into the run gate by about 1 ns.
+     - none yet
+     - Open: scheme not adopted.
+   * - S-8
+     - CKEN falls 0.1 ns after GCLK at the end of the last phase at ff
+       against a dead time of 0.2 ns or more; ports and documents change.
+     - low
+     - Show CKA = CKB = 0 with no CKB runt on the clkgen bench at ff; the
+       architecture's port lists first.
+     - none yet
+     - Open: scheme not adopted.

@@ -47,7 +47,9 @@ CAPS = {1: ("CKA", 42.3, False), 2: ("CKB", 42.3, False), 3: ("CKA", 42.3, False
 UNIT_GAP = 1.2
 SHIFT = 1.1             # upper unit right of the lower one, clear of its via3 strip
 HOLD_UM = 1356          # each midpoint-hold resistor, res_xhigh_po w=0.35
-HOLD_SEGMENTS = 26      # straight pieces in series, so no bends
+HOLD_LEGS = 26
+HOLD_SPLITS = (5, 13, 19)   # legs after which the serpentine is cut: four devices a hold
+HOLD_BEND_UM = 0.4      # length that Magic's extraction adds for each bend
 
 # channel tracks (metal2), bottom to top; Gk, PWk, NWk share a row
 TRACKS = ["VSS", "VDD", "EN", "ENB", "VIN", "N1", "N2", "N3", "N4", "N5", "N6",
@@ -322,28 +324,37 @@ def stack(x, y, up_to):
 
 
 def hold_resistors(x0, y0):
-    """two resistors side by side, joined at the bottom of the middle pieces;
-    all three ends are at the bottom. Returns the x of every piece."""
-    body = round(HOLD_UM / HOLD_SEGMENTS / 0.005) * 0.005
-    xs = [x0 + 1.1 * i for i in range(2 * HOLD_SEGMENTS)]
+    """two serpentine resistors side by side, joined at the bottom of their middle
+    legs; all three ends are at the bottom. Each is cut into four devices joined
+    on li, because the kit's model puts half of a device's body capacitance on
+    each of its ends and one device a hold would load N4-N6 with all of it.
+    Returns the x of every leg."""
+    bends = HOLD_LEGS - 1 - len(HOLD_SPLITS)
+    leg = round((HOLD_UM - bends * HOLD_BEND_UM) / HOLD_LEGS / 0.005) * 0.005
+    xs = [x0 + 1.1 * i for i in range(2 * HOLD_LEGS)]
     y_body0 = y0 + 0.08
-    y_body1 = y_body0 + 2.0 + body
-    for xc in xs:
-        rect("poly", xc - 0.175, y0, xc + 0.175, y_body1 + 2.08)
+    y_body1 = y_body0 + 2.0 + leg
+    cuts = [h * HOLD_LEGS + j for h in range(2) for j in HOLD_SPLITS]
+    ends = {0, HOLD_LEGS - 1, HOLD_LEGS, 2 * HOLD_LEGS - 1}
+    ends |= {i for c in cuts for i in (c, c + 1)}
+    for i, xc in enumerate(xs):
+        rect("poly", xc - 0.175, y_body0 + 2.0, xc + 0.175, y_body1)
         rect("polyres", xc - 0.175, y_body0 + 2.0, xc + 0.175, y_body1)
-        rect("licon", xc - 0.095, y_body0, xc + 0.095, y_body0 + 2.0)
-        rect("licon", xc - 0.095, y_body1, xc + 0.095, y_body1 + 2.0)
-        rect("li", xc - 0.175, y0, xc + 0.175, y_body0 + 2.08)
-        rect("li", xc - 0.175, y_body1 - 0.08, xc + 0.175, y_body1 + 2.08)
+        if i in ends:
+            rect("poly", xc - 0.175, y0, xc + 0.175, y_body0 + 2.0)
+            rect("licon", xc - 0.095, y_body0, xc + 0.095, y_body0 + 2.0)
+            rect("li", xc - 0.175, y0, xc + 0.175, y_body0 + 2.08)
+
+    # bends inside the body, at the top after an even leg and at the bottom after an odd one
     for i, (a, b) in enumerate(zip(xs, xs[1:])):
-        j = i % HOLD_SEGMENTS
-        if j == HOLD_SEGMENTS - 1:
-            rect("li", a - 0.175, y0, b + 0.175, y_body0 + 2.08)           # the midpoint
-        elif j % 2 == 0:
-            rect("li", a - 0.175, y_body1 - 0.08, b + 0.175, y_body1 + 2.08)
-        else:
-            rect("li", a - 0.175, y0, b + 0.175, y_body0 + 2.08)
-    x1, y1, x2, y2 = xs[0] - 0.175, y0, xs[-1] + 0.175, y_body1 + 2.08
+        j = i % HOLD_LEGS
+        if j == HOLD_LEGS - 1 or i in cuts:
+            rect("li", a - 0.175, y0, b + 0.175, y_body0 + 2.08)           # midpoint or cut
+            continue
+        y = y_body1 - 0.35 if j % 2 == 0 else y_body0 + 2.0
+        rect("poly", a - 0.175, y, b + 0.175, y + 0.35)
+        rect("polyres", a - 0.175, y, b + 0.175, y + 0.35)
+    x1, y1, x2, y2 = xs[0] - 0.175, y0, xs[-1] + 0.175, y_body1
     rect("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
     rect("urpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
     rect("psdm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
@@ -412,7 +423,7 @@ for k, (clock, side, stacked) in CAPS.items():
         node_exit(node, right - 3.0, cy + 1.0)
         continue
     xs = hold_resistors(cx + 0.5, TERM_Y - 0.8)
-    mid_x = xs[HOLD_SEGMENTS - 1]
+    mid_x = xs[HOLD_LEGS - 1]
     if k == 6:
         node_x, clock_x, exit_x = xs[0], xs[-1], cx + SHIFT + 1.9
     else:

@@ -59,5 +59,10 @@ echo "edge_cka_fall_ns = $&edge_fall_ns"
 echo "idd_run_ua = $&idd_run_ua"
 echo "idd_load_ua = $&idd_load_ua"
 echo "idd_ovh_ua = $&idd_ovh_ua"
+* swing at the pump over the last whole cycle
+meas tran cka_max MAX v(cka) FROM=325n TO=350n
+meas tran cka_min MIN v(cka) FROM=325n TO=350n
+let swing_cka_v = cka_max - cka_min
+echo "swing_cka_v = $&swing_cka_v"
 .endc
 .end

@@ -34,45 +34,55 @@ pump core is drawn (layout/draw_jb_pump.py, 443 x 106 um):
 ## Results
 
 Every figure below is from one whole sign-off run (`signoff run
-signoff/javboost.toml`, as .ci/run calls it, on a clean clone, with the
-circuits, benches and configuration of this commit). jb_pump is the drawn
-core's capacitance-only extraction (build/layout/jb_pump.gds from
-layout/draw_jb_pump.py, extracted by signoff); jb_clkgen, jb_output,
-jb_divider and jb_comparator are their schematics with junction areas, and
-the logic is the kit's cell netlists. signoff labels these rows "on the
-schematic" because not every block is drawn. Corners
-(signoff/javboost.limits.toml): tt 1.8 V 27 C; ss 1.62 V -40 C, res and cap
-low; ff 1.98 V 125 C, res and cap high.
+signoff/javboost.toml`, as .ci/run calls it, with the circuits, benches and
+configuration of this commit). jb_pump is the drawn core's capacitance-only
+extraction (build/layout/jb_pump.gds from layout/draw_jb_pump.py, extracted
+by signoff); jb_clkgen, jb_output, jb_divider and jb_comparator are their
+schematics with junction areas, and the logic is the kit's cell netlists.
+signoff labels these rows "on the schematic" because not every block is
+drawn. Corners (signoff/javboost.limits.toml): tt 1.8 V 27 C; ss 1.62 V
+-40 C, res and cap low; ff 1.98 V 125 C, res and cap high.
 
 | Row (bench.figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.479 | 6.472 | 6.498 | met (main_tt, main_all) |
-| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 92.5 | 72.6 | 144.6 | met |
+| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.481 | 6.471 | 6.497 | met (main_tt, main_all) |
+| Mean less 3 sigma of offset, mismatch and noise (model.vout_low_3sigma_v) | >= 6.3 V | 6.442 | 6.432 | 6.458 | met |
+| Mean plus 3 sigma (model.vout_high_3sigma_v) | <= 6.7 V | 6.520 | 6.511 | 6.537 | met |
+| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 96.4 | 69.4 | 144.6 | met |
 | Supply current at 10 uA (regulate.idd_ua) | <= 450 uA | 178.3 | | | met at tt, the row's corner |
-| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.481 | 2.737 | 1.059 | met, extracted core |
-| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.475 | 2.745 | 1.072 | met |
-| Mean output at 20 uA (load20.vout_mean_v) | >= 6.3 V | | 6.464 (-40 C), 6.464 (125 C) | | met |
+| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.481 | 2.759 | 1.059 | met, extracted core |
+| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.475 | 2.756 | 1.071 | met |
+| Mean output at 20 uA (load20.vout_mean_v) | >= 6.3 V | | 6.465 (-40 C), 6.463 (125 C) | | met |
 | Below 0.5 V after disable (disable.t_below_0v5_us) | <= 2 us | 0.180 | 0.238 | 0.159 | met |
 | Power-down current, 125 C (powerdown.idd_ua) | <= 2 uA | 0.029 | 0.018 | 0.128 | met |
 | Worst device or MIM voltage over rating (stress.device_ratio) | <= 1 | | | 0.818 | met (restart_device_rating) |
-| Worst share of rating (stress.rating_ratio) | <= 1 | | | 3.60 | **not met**: well junctions forward |
-| Worst well or body junction forward bias (stress.well_fwd_v) | <= 0.3 V | 1.175 | 1.182 | 1.079 | **not met**, out of reach after three attempts (design note W1) |
+| Worst share of rating (stress.rating_ratio) | <= 1 | | | 3.65 | **not met**: well junctions forward |
+| Worst well or body junction forward bias (stress.well_fwd_v) | <= 0.3 V | 1.190 | 1.190 | 1.094 | **not met**, out of reach after three attempts (design note W1) |
+| Model ramp against transistors (model.ramp_error_pct) | <= 10 % | 2.1 | >= 84.8 | 1.0 | **not met at ss**: the model stays below 6.3 V (design note M3) |
 | Comparator offset, mean -+ 3 sigma of 30 samples (comparator_offset.offset_mv) | +-6 mV | -4.64 / +5.35 | -4.46 / +5.84 | -5.40 / +4.97 | met |
 | Divider ratio error at 0.65 V, mean -+ 3 sigma of 30 samples (divider_ratio.ratio_err_pct) | +-0.5 % | -0.41 / +0.45 | | | met (tt, the row's corner) |
-| Mean +- 3-sigma offset and mismatch (model.*) | 6.3-6.7 V | | | | not built (model bench) |
-| Model ramp against transistors (model.ramp_error_pct) | <= 10 % | | | | not built |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met (Icarus, RTL and netlist) |
 | Stock flow of jb_ctrl: violations; slack slow/fast setup, hold (5 % derate) | 0; >= 0 ns | 0; 4.81 / 5.20, 1.02 / 0.93 | | | met (OpenROAD, sky130hd) |
 | Stretch: efficiency at 20 uA (load20.efficiency_pct) | >= 25 % | 26.6 | | | met (gates nothing) |
 | Stretch: crossing at tt (ramp.t_cross_us) | <= 1.5 us | 1.481 | | | met, extracted core (gates nothing) |
 
+Four planted faults, each a patch under tests/faults/ that says it is a
+deliberate test bug, are caught in the same runs: the pump's input switch
+gated by EN instead of its inverse, in netlist and layout
+(powerdown_125c), a divider tap moved one unit up the string
+(divider_ratio_3sigma), the clock gate replaced by an AND in jb_ctrl
+(logic_bench), and three stacked pump capacitor arrays left without their
+metal4 exit in the layout (jb_pump.toml's pump_ramp_tcross).
+
 The drawn pump (signoff/jb_pump.toml, its own run in CI) has zero DRC
 errors in KLayout's and Magic's decks, matches its schematic in LVS, and
-crosses 6.3 V at 1.39 us on its own bench at tt (pump_ramp_drawn.t_cross_us,
-extracted core, schematic jb_clkgen and jb_output). The crossing corners
-outside CI are in doc/crossings.md. What is not met or not built, and why, is
-in signoff/pending. The curves are in doc/datasheet.md (doc/plots/, drawn by
-`make plots` from that run's raw files).
+crosses 6.3 V at 1.387 us on its own bench at tt (pump_ramp_drawn.t_cross_us,
+extracted core, schematic jb_clkgen and jb_output). The datasheet
+(doc/datasheet.md) holds the regulation window, the noise estimate, the
+model against the transistors and the block figures; the model's sweeps
+are in doc/model-records.md and the crossing corners outside CI in
+doc/crossings.md. What is not met or not built, and why, is in
+signoff/pending.
 
 ![VOUT in the regulate bench at tt, ss and ff](doc/plots/regulate.png)
 
@@ -98,9 +108,11 @@ Other targets: `make bench B=ramp C=ss` (one whole-IP bench at one corner),
 `make block D=divider C=ff` (one block bench, benches/blocks/), `make blocks`
 (every block bench at every corner), `make layout` (draws jb_pump into
 build/layout/jb_pump.gds and prints its well areas), `make crossings` (the
-crossing corners of doc/crossings.md, outside CI), `make signoff` (what CI
-runs) and `make cases` (regenerates the ngspice raw files in tests/cases/
-that the tests read). CI runs .ci/run, which installs pytest and matplotlib,
+crossing corners of doc/crossings.md, outside CI), `make records` (the
+model's sweeps against load, supply and temperature, doc/model-records.md,
+outside CI), `make plots` (the datasheet's plots from the last whole
+sign-off run), `make signoff` (what CI runs) and `make cases` (regenerates
+the ngspice raw files in tests/cases/ that the tests read). CI runs .ci/run, which installs pytest and matplotlib,
 builds the logic and the pump layout, runs `make test` and `signoff run` on
 each configuration in signoff/ (javboost.toml, the whole IP; jb_pump.toml,
 the drawn pump's DRC, LVS, extraction and its own row), then prints
@@ -112,6 +124,8 @@ circuit/ (SPICE, one block a file, top javboost.sp), layout/ (the klayout.db
 script that draws jb_pump, and its plot), logic/ (SystemVerilog, synthesis
 script), benches/ (whole-IP ngspice decks and their shared
 fixture; benches/blocks/ the block benches), javboost/measure.py (reads the
-raw files, prints the figures), tools/ (block bench runner, logic netlister,
-plots), tests/ (tests of measure.py on known waveforms and, in tests/cases/,
-on small ngspice runs), signoff/, doc/.
+raw files, prints the figures), javboost/model.py (the error-budget model
+and its command bench), tools/ (block bench runner, logic netlister,
+plots), tests/ (tests of measure.py and model.py on known waveforms and
+closed forms and, in tests/cases/, on small ngspice runs), tests/faults/
+(the planted faults), signoff/, doc/.

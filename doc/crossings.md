@@ -18,6 +18,12 @@ capacitor, so at the two passives crossings it reads as at ss and ff.
 jb_ctrl has no transistor-level bench of its own and runs inside the stress
 bench.
 
+These runs predate two later changes and were not rerun: the drawn pump
+core (the pump rows below are on jb_pump's schematic) and the well-junction
+models of design note K9 (before it, ngspice gave a junction's sidewall a
+negative capacitance once it was forward by more than about 0.27 V, which
+the pump and stress rows below reach).
+
 | Block | Bench | Crossing | Netlist | Figures (limit) | Status |
 |---|---|---|---|---|---|
 | jb_clkgen | clkgen | ss_passives_high | schematic | dead time 0.76 / 0.76 ns (0.2-1 ns); slower driver edge 0.95 ns (<= 1 ns) | met (1.06 ns before C4) |

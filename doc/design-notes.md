@@ -53,9 +53,10 @@ p-well selector made cross-coupled (W = 4 both), the same bench ran past that
 edge and stopped at 123.4 ns, at the first CKA fall, where N5 fell to -0.60 V
 onto the n+ of its substrate pull-down, precharge diode and MP4's n-well
 tie. Every stall traced so far sits at a junction forward by 0.6-0.7 V on a
-node with no DC path, so it is the circuit's fault shown by the simulator,
-not a tool problem. Integration method (gear) and the series-MIM midpoints
-were ruled out in the earlier runs.
+node with no DC path. Integration method (gear) and the series-MIM midpoints
+were ruled out in the earlier runs. The conclusion drawn then, that the
+circuit's fault showed through the simulator, was wrong: K9 found the cause
+in ngspice's sidewall capacitance of these very diodes.
 
 **K5. A mismatch sample rerun outside signoff draws other values.** The
 run.sp that signoff leaves in a sample's folder reproduces that sample's
@@ -70,6 +71,57 @@ term in the figure counts in full, and a signed figure with a lone max fails
 on its low side (comparator_offset at ff, first run: -6.46 mV from a mean of
 -0.62 mV). Fix: signed rows take min and max, and the divider's figure is
 read where its systematic term vanishes (D3).
+
+**K7. res_xhigh_po is silent in .noise.** The kit's body resistance depends
+on its voltage, and ngspice turns it into a B source, which makes no noise.
+.noise hears only the two contact heads, 147 ohm of each 100 kohm unit:
+1.56 nV/sqrt(Hz) against 40.8 nV/sqrt(Hz) for a plain resistor of the same
+value (one unit, tt). The kit gives it no 1/f noise either, and the same
+conversion drops its temperature coefficient. benches/blocks/divider_noise.sp
+therefore computes the divider's thermal noise as 4kT Re(Zd) from an AC run
+of the divider's own impedance, and prints it as computed; it agrees with
+4kT (Rup || Rlow) within 0.01 % and with kT/C at FB.
+
+**K8. .noise traps.** With a .save list ngspice keeps no noise vectors ("no
+data saved for Noise analysis"), the noise input source needs an AC value
+while every other AC source is zero, and ngspice 45 refuses .noise under
+option klu. A vector belongs to the plot it was made in, so values carried
+to later analyses go through set variables, and an if on a missing vector
+takes its else branch: every check in the noise decks is written as "if
+good, else quit 1".
+
+**K9. ngspice 45 makes a forward-biased sidewall capacitance negative.** A
+diode swept slowly from 0 to 1 V (one jb_pw2dn at PW1's area and perimeter)
+shows a capacitance of 28-32 fF up to 0.26 V and -663 fF from 0.27 V on;
+the sidewall term alone, cjsw 3.743e-10 F/m on 26.89 um, gives 11.8 fF and
+then -7281 fF. The jump sits at fcs*php = 0.5*0.5348 V for level 1 and
+level 3, SI or scaled units, and the kit's own sky130_fd_pr__diode_pw2dn;
+fcs = 0.9 moves it to 0.48 V and fc = 0.9 turns it into +3.4 pF, while the
+bottom term (cj, mj, pb, fc) runs smoothly through its own fc*pb. A
+negative capacitance on a well node stops the transient: the pump block
+bench at tt 1.98 V (model bench pump_start, extracted core) stopped at
+108 ns with "timestep too small ... gclk" while CKB was parked and PW2 stood
+0.27 V over NW2; without the diodes' capacitance it ran, without their
+current it still stopped. The same stop hit the whole-IP ramp at tt with the
+synchronisers of L8, and is the 110 ns stall of K4 and of W1's attempts.
+Fix: jb_pw2dn and jb_ps2dn carry no cjsw; a second diode on each junction,
+jb_pw2dn_sw or jb_ps2dn_sw, carries the kit's cjsw, mjsw, php and their
+temperature coefficients as a bottom term with the perimeter as its area
+(javboost.sp, the pump block benches). Its capacitance is then continuous
+(the same 28.2 fF at 0.1 V), and the stopped bench runs. Every whole-IP
+figure from before this fix had the wrong sidewall charge wherever a well
+junction went past 0.27 V forward.
+
+**K10. The operating point at ff overflowed in a midpoint hold.** With the
+holds drawn as four res_xhigh_po devices each, every whole-IP deck at ff
+logged "Error: 5.24062e+171, 2 out of range for ^ in line
+b.xdut.xpump.x83.x0.brbody" before ngspice fell back to gmin stepping and
+found the operating point; signoff counts a run with an error line as one
+that gave no value (ramp, regulate and powerdown at ff in the whole run).
+The first, direct Newton attempt sends a node inside a hold towards 1e85 V,
+where the kit's voltage coefficient squares it. Fix: `.option noopiter` in
+benches/fixture.inc, so that gmin stepping starts at once; the operating
+point is the same to every printed digit (ramp deck at ff, 363 nodes).
 
 ## jb_pump
 
@@ -197,17 +249,51 @@ N1 and PW6 0.78 V over N5; the start-up and re-enable dead band (1.1-1.2 V);
 the MX substrate dips (0.85-0.9 V), which have to be prevented rather than
 clamped (a clamp would sink milliamps at 0.3 V).
 
-**A9. The drawn core is slower than the schematic.** With the pump
-extracted (capacitance only, 2660 fF of wiring), the ramp at ss takes
-2.74 us against 2.46 us on the schematic with its wire estimates (ramp
-bench, whole sign-off run), 9 % under the 3 us limit, and 1.48 us at tt
-against the stretch 1.5 us. The MIM units' fringe and the node tracks along
-the row load every node more than the 10 fF estimates did. The hold
-resistors of the series MIM pairs are drawn as 26 straight pieces each
-(156 res_xhigh_po in all), which makes every whole-IP run about 2.5 times
-slower than on the schematic (stress bench at ff: 16 min); the whole-IP
-benches carry minutes = 60. A single bent resistor per hold would cut that,
-if its extraction holds to the schematic's length.
+**A9. The drawn core is slower than the schematic, most at ss.** With the
+pump extracted (capacitance only), the ramp at ss takes 2.74 us against
+2.18 us on the schematic core (ramp bench, whole IP), and the pump block
+bench 2.61 us against 2.06 us; at tt the block bench gives 1.387 against
+1.314 us. The wiring capacitors are the cause, not the devices, which LVS
+matches one for one. On the first 0.5 us of the drawn pump block bench at
+ss (VOUT 0.5 us after EN, 156-piece holds): 1.518 V as extracted, 2.004 V
+with every wiring capacitor removed, 1.723 V with those of the gates G1-G5
+removed (4.2 fF of each gate's 7-8 fF is to its own node Nk, beside the
+switch's 6.8 fF), 1.625 V with those of the wells removed. The gate
+capacitors couple each clock edge into Gk, and the slow pair at -40 C takes
+longer to pull it back; the wells' share goes into junctions that the
+selectors at 0.42 um cannot hold. The slow ramp still meets its 3 us
+limit; the model (M2, M3) does not hold this loss, which is why it misses at ss.
+
+**A10. Whole-IP runs slow on the extracted core.** The midpoint holds of the
+stacked MIM pairs were drawn as 26 straight res_xhigh_po pieces each, so the
+extracted pump held 156 of them, and pump_ramp_drawn at tt took 22 min
+against 3.5 min on the schematic core. The time step was not the cause:
+every netlist took the same 156,935 accepted points and about 490,000
+iterations, since the bench's 20 ps step bounds them. The time went into
+device evaluation (matrix load 975 s against 161 s). Each kit res_xhigh_po
+has a body resistor whose value depends on its terminal voltages and is
+evaluated as an expression at every iteration, about 11 us per instance.
+The 692 wiring capacitors on the joints cost almost nothing. Fix: each hold
+is one serpentine of 26 legs joined by poly bends inside the resistor
+marker, which Magic extracts as one device. Magic adds 0.4 um for each bend,
+so the leg is 51.77 um and the extracted l is 1356.02 um against the
+schematic's 1356 (LVS checks it: legs 2 um longer failed at L = 1408).
+pump_ramp_drawn at tt now takes 4.2 min, regulate at tt 4.0 min instead of
+10.7.
+
+**A11. One device per hold put the ss ramp past 3 us.** With one
+serpentine device per hold, pump_ramp_drawn at tt went from 1.387 to
+1.414 us and the whole-IP ramp at tt from 1.481 to 1.507 us; at ss, with
+the two-cycle enable synchroniser of L7 as well, the whole-IP ramp took
+3.083 us (model bench's regulate run), past the 3 us limit. The kit's
+res_xhigh_po model puts half of its body capacitance to the substrate,
+about 25 fF for a 1356 um hold, on each terminal, so one device per hold
+loads N4-N6 and, twice over, M4-M6; at the clock frequency the ends of a
+10 Mohm hold see only about 6 fF of it. Splitting the serpentine into four
+devices in the netlist alone gave 1.387 us at tt again. Fix: each hold is
+cut into four devices (6, 8, 6 and 6 legs, 313/417/313/313 um, joined on
+li); LVS adds them back to the schematic's 1356 um. Whole-IP ramp at ss:
+2.807 us with the synchroniser (ramp bench, extracted core).
 
 ## jb_clkgen
 
@@ -367,6 +453,66 @@ regulate bench, last whole sign-off run, schematic), and 2.9 mV at the tap
 is 16 mV at VOUT. The ss mean of 6.472 V in that run was met with 2.78 mV.
 The 3-8 mV window stays unmet at ss as a block budget.
 
+**P8. The comparator's input is active near its trip.** Near the trip the
+real part of the comparator's input impedance goes negative between 5 and
+30 MHz at ss, so 4kT Re(Z) of the loaded FB node failed its positivity
+check. The divider's own impedance is now taken through a 0 V sense source,
+and the comparator only shapes it, as |1 - Icmp|^2. The up trip is a fold of
+the hysteresis loop with no stable operating point; the noise is taken at
+the nearest stable point, OUTA held at 1.0 V by a DC loop through 1e9 H,
+about 1 mV below the trip. The input-referred rms settles as that point
+nears the trip: 97.1-97.8 uV for OUTA at 0.95-1.0 V against 145 uV at
+1.5 V (tt).
+
+## The model
+
+**M1. The stage-gain equation alone misses the ramp by 21-25 %.** With C,
+Cpar and VCLK alone the model pumps far faster than the transistors: the
+start-up diodes carry the first 0.5 us, the switches' Ron*C is 3-11 ns
+against a 12.5 ns half period at ss, and charge runs back at the edges. The
+model therefore steps every node, the switch, the start-up diode and the
+pair's gate through each cycle with I-V laws fitted at the corner (EKV with
+velocity saturation, so that the pairs' turn-on at -40 C is not a hard
+threshold), VIN behind MPIN, the gate's coupling from the switch and the
+extracted wiring, and the output diode into the load.
+
+**M2. Where the reverse charge comes from decides the ss ramp.** Three ways
+of taking the clock edges were run against the whole IP's ramp (extracted
+core, the 156-piece holds, the one-clock-cycle logic; transistors 1.481 /
+2.737 / 1.059 us at tt / ss / ff):
+1. jb_clkgen's block bench edges (0.70-0.81 ns 10-90 % into 11 pF with the
+   top plates held) and dead time: 1.488 / 4.24 / 1.078 us, +0.5 / +55 /
+   +1.8 %. The model's reverse share was 21-26 % at tt and 31-42 % at ss,
+   against 13-16 % on the schematic pump block bench.
+2. Step edges, with one reverse share a corner fitted so that the model's
+   pump block reaches the drawn pump's VOUT 0.5 us after EN: 1.589 / no
+   crossing / 1.056 us, +7.3 % / - / -0.3 %. The fitted share at ss, 39 %,
+   is the drawn core's slow start (A9), and spread over the whole ramp it
+   stalls the model near 6 V.
+3. The edges the drawn pump actually sees (0.08-0.10 ns 10-90 %, since its
+   top plates follow the clock) with the bench's dead time: 1.288 / 1.911 /
+   0.981 us, -13 / -30 / -7.4 %, reverse 8-10 %. Without the junction and
+   wiring losses of A9 the model pumps too fast.
+The first is kept: it meets the 10 % at tt and ff, and the ss row stays in
+signoff/pending with its figure. The block bench's slower edge stands in for
+losses the model does not hold; the model says so in its figures (edge_ns
+beside pump_edge_ns).
+
+**M3. The ss stall is in the stages, not the output diode.** At ss the
+model rises faster than the drawn pump for the first 0.5 us (1.93 against
+1.51 V) and then levels off near 6.0 V, so it never crosses 6.3 V in the
+regulate run's 5.1 us (transistors 2.76 us; extracted core, model bench at
+ss). With the output diode fitted with its p-well at its source instead of
+0.3 V below it (where jb_output holds PWO), the ss model still stops near
+6.0 V, and tt and ff move by 1.5 and 1 points: the diode is not the cause.
+Over an 8 us open-loop run the model's reverse charge reaches 47-57 % of
+the forward charge at nodes 2-5 at ss (39-43 % at tt), against 5-16 % a
+cycle on the pump block bench: its gates turn the switches off too late at
+the top of the ramp at ss. The model bench now prints ramp_error_pct at ss
+as a lower bound, (5.1 us - t_transistors) / t_transistors, with a line
+that says so, so that the row is judged rather than left unmeasured; the
+row stays in signoff/pending.
+
 ## jb_ctrl, its bench and its flow
 
 **L1. OpenSTA infers no gating check on the EN AND gate.** It infers one only
@@ -395,3 +541,41 @@ samples at every CLK edge too, and counts each X episode once.
 **L6. The settle band had no margin.** The model's worst droop (6.4584 V) was
 0.2 mV from the bench's lower bound. Fix: the droop allowance includes 1 ns
 for the model's integration step.
+
+**L7. A short GCLK phase is a pump pulse shorter than the dead time.**
+benches/blocks/clkgen_runt.sp puts jb_clkgen behind the first landing's
+gate (GCLK = CLK AND EN, EN to jb_clkgen) and cuts GCLK phases of 0-31 ns
+with EN edges (tools/blockrun, schematic). Shortest CKA pulse at VDD/2:
+0.055 / 0.058 / 0.094 ns at tt / ss / ff; 7 / 9 / 8 pulses that pass 10 %
+of VDD but not VDD/2, peaking at 0.89 / 0.76 / 0.90 V; no overlap at VDD/2,
+0.22 / 0.07 / 0.35 ns at 10 %; dead time 0.39 / 0.64 / 0.35 ns. Such a
+pulse leaves the pairs mid-rail (the dead-time state) with the switch gates
+half driven, so it harms, and GCLK must start and stop on whole phases.
+
+**L8. Two synchroniser attempts stopped the whole-IP ramp at tt.** Attempt
+1: a run_clock = CLK AND (EN OR hold), two flops on the rise, a hold latch,
+the kit's clock gate behind the second flop; jb_clkgen still on the pin EN,
+so CKB stood parked high for 55 ns. Logic bench clean, but the ramp bench at
+tt stopped at 116.5 ns with "Timestep too small ... xben.a_27_47#" (the
+bench's EN buffer). Gear integration, a 50 ps maximum step, trtol,
+abstol/vntol, xmu = 0.2, the well diodes without ik, no comparator and an
+ideal EN buffer all stopped at the same time; rshunt = 1e12 reached 170 ns.
+Giving jb_clkgen its enable from the logic (CKEN, rising in the low phase
+before the first GCLK) ran to 400 ns, but the first GCLK came 55 ns after
+EN and the ramp at tt took 1.5105 us against the 1.5 us row. Attempt 2:
+the second flop on the fall (first GCLK 25 ns after EN), CKEN to jb_clkgen:
+logic bench and planted fault clean, ramp at tt stopped at 119.5 ns, 0.1 ns
+after the first CKB rise (N2, N4, N6 kicked from 0 to 1.7 V), also with EN
+moved by 1 or 8 ns. The landed design, whose first CKB rise comes at EN,
+runs. The review of attempt 2 (doc/design_review.rst, S-1 to S-8) found
+that it clocks a disabled pump and fails the flow's removal slack, so
+neither was adopted. Both stops were K9's negative sidewall capacitance,
+found afterwards. Attempt 3 (doc/attempts/logic_whole_phases_3.md) takes the
+review's fixes: GCLK from CLK's low phases, CKEN set by GCLK so that the
+pump starts with CKA rising, PEN for the pump and CEN = PEN. It ran every
+whole-IP ramp and stress deck (ramp 1.494 / 2.770 / 1.070 us, well forward
+1.13 / 1.13 / 1.03 V at tt / ss / ff, extracted core) with a clean logic
+bench and flow, but a power-up state with its hold latch high fires a clock
+phase with EN low, which only an initial condition in the benches holds
+off, and its new ports were not reviewed or run through the other benches:
+not adopted.

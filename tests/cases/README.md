@@ -15,3 +15,7 @@ hand. tests/test_cases.py holds the expected values and their tolerances.
 
 A raw file carries the date of its run in its header, so a regenerated file
 differs from the committed one even when its data do not.
+
+model_ss.json is not ngspice output: it is the block results that the model
+bench (javboost/model.py bench) wrote at ss, from which tests/test_model.py
+reruns the model where its ramp stays below 6.3 V.
