@@ -5,8 +5,10 @@ The table holds every review finding on javboost: R1-R9 from the review of
 the plan, R10-R14 from the review of the first cut, R15-R19 from the review
 of the well rework plan, cases 2.1 and 2.2 from the second reading of the
 plan, L1 from the logic bench, W-1 to W-8 from the review of the
-well scheme of W1's third attempt, and S-1 to S-8 from the review of the
-start and stop scheme of design note L8. The state is that of this commit. Severity
+well scheme of W1's third attempt, S-1 to S-8 from the review of the
+start and stop scheme of design note L8, and C-1 to C-9 and B-1 to B-10 from
+the two reviews of the whole-phase clocking of design note L9. The state is
+that of this commit. Severity
 is high where a locked row or a device rating fails, medium where a budget or
 the coverage of a row falls short and no row fails by itself, and low where
 nothing has yet been shown to fail.
@@ -35,7 +37,7 @@ signoff/pending with their reason.
      - Bootstrap node N6 on CKB, charged from N5, as MP5's high rail.
      - pump_ramp.sp (vgs_ms1..5); rows ramp_3us, vout_20u_slow
      - Met. MS5 has 1.34 V of gate drive at ss against 2.35-2.48 V for
-       MS1-MS4 (pump_ramp.sp, ss). Ramp 2.759 us at ss, 6.465 V (-40 C) and
+       MS1-MS4 (pump_ramp.sp, ss). Ramp 2.785 us at ss, 6.465 V (-40 C) and
        6.463 V (125 C) at 20 uA (sign-off run).
    * - R2
      - Regulation at ff, ramp at ss: the output diode's body has no legal
@@ -53,7 +55,7 @@ signoff/pending with their reason.
      - high
      - 3.6 pF stages and start-up diodes at W = 4 (design note A6).
      - rows ramp_3us, model_ramp_agree
-     - Row met: 2.759 us at ss (sign-off run). The plan's 2.2 us schematic
+     - Row met: 2.785 us at ss (sign-off run). The plan's 2.2 us schematic
        budget is missed by 0.26 us, 0.15 us of it from the wide n-well
        selectors (design note W1). model_ramp_agree is met at tt and ff
        and open at ss (design note M3).
@@ -88,8 +90,8 @@ signoff/pending with their reason.
        junction diodes at drawn area in javboost.sp.
      - stress bench (well_fwd_v); rows powerdown_125c, rating_ff,
        well_forward
-     - Open. Power-down 0.018-0.128 uA at 125 C with the junction diodes in
-       (sign-off run). Well forward bias 1.09 V at ff (stress bench, sign-off
+     - Open. Power-down 0.014-0.139 uA at 125 C with the junction diodes in
+       (sign-off run). Well forward bias 1.16 V at ff (stress bench, sign-off
        run); rows rating_ff and well_forward in signoff/pending.
    * - R7
      - powerdown_125c at ff: a kit buffer toggling on the measured supply
@@ -98,7 +100,7 @@ signoff/pending with their reason.
      - The bench's CLK and EN buffers run from their own supply VBUF; the
        figure is i(vdd) alone.
      - benches/fixture.inc; row powerdown_125c
-     - Met: 0.128 uA at ff 125 C (sign-off run).
+     - Met: 0.139 uA at ff 125 C (sign-off run).
    * - R8
      - Disable at ss, ratings at ff: the discharge switch's level shifter
        has no rail.
@@ -149,7 +151,7 @@ signoff/pending with their reason.
      - Row well_forward at tt, ss and ff; the stress bench saves only the
        nodes of rated devices.
      - row well_forward
-     - Done: the row runs at tt, ss and ff (1.19 / 1.19 / 1.09 V, sign-off
+     - Done: the row runs at tt, ss and ff (1.25 / 1.26 / 1.16 V, sign-off
        run) and stays open with the wells (signoff/pending well_forward).
    * - R14
      - ss 1.62 V -40 C with passives high, ff 1.62 V 125 C: the ratings are
@@ -170,7 +172,10 @@ signoff/pending with their reason.
      - high
      - A diode-connected g5v0d10v5 from VIN to each of N2-N6 (pump rework).
      - row well_forward over start and restart
-     - Open: pump rework (signoff/pending rating_ff, well_forward).
+     - Open: pump rework (signoff/pending rating_ff, well_forward). The
+       whole-phase start of design note L9 holds CKB high 12.5-38 ns after
+       EN (30 ns at the benches' EN), and the worst junction is now at that
+       first CKB fall.
    * - R16
      - powerdown_125c at ff: a synchroniser on the free-running CLK draws
        about 1 uA a flop.
@@ -178,8 +183,8 @@ signoff/pending with their reason.
      - Nothing in the logic toggles with CLK while EN is low; any fix of L1
        is static while EN is low.
      - row powerdown_125c
-     - Open, for the logic work. The present jb_ctrl has no flop on CLK
-       and the row is met (0.128 uA at ff, sign-off run).
+     - Met: jb_ctrl's flop is clocked by the run clock, which is static
+       while EN is low (sign-off run, row powerdown_125c).
    * - R17
      - Ramp at every corner: the stage-gain equation alone gives 1.84,
        1.16 and 0.83 us against 2.46, 1.46 and 1.06 us at ss, tt and ff.
@@ -187,7 +192,7 @@ signoff/pending with their reason.
      - The model steps the start-up diodes and the pairs' turn-on, and fits
        a transfer efficiency and reverse-charge fraction per corner.
      - row model_ramp_agree
-     - Met at tt (2.1 %) and ff (1.0 %), model bench on the extracted core.
+     - Met at tt (2.3 %) and ff (3.1 %), model bench on the extracted core.
        Open at ss, where the model stays below 6.3 V (design notes M2, M3;
        signoff/pending).
    * - R18
@@ -223,7 +228,7 @@ signoff/pending with their reason.
      - The stress bench counts every junction's forward bias against
        0.3 V; wider n-well selectors (design note W1).
      - rows rating_ff, well_forward
-     - Open. 1.09 V forward at ff (1.19 V at tt and ss), rating_ratio 3.65 (sign-off run, stress bench
+     - Open. 1.16 V forward at ff (1.25 and 1.26 V at tt and ss), rating_ratio 3.88 (sign-off run, stress bench
        at ff); design note W1.
    * - L1
      - An EN edge while CLK is high cuts a short GCLK phase, because EN is
@@ -232,12 +237,17 @@ signoff/pending with their reason.
        and partial pulses up to 0.89 / 0.76 / 0.90 V, shorter than the
        dead time: the pairs are left mid-rail.
      - medium
-     - GCLK on whole phases only, with nothing clocked while EN is low.
-       Three schemes were built and none adopted (design note L8,
-       review S-1 to S-8); not built.
-     - logic/tb_jb_ctrl.sv counts such phases (51 of its 104 EN edges);
-       benches/blocks/clkgen_runt.sp
-     - Open (signoff/pending, logic-whole-phases).
+     - GCLK on whole phases only, with nothing clocked while EN is low:
+       EN synchronised behind a run clock that EN and the synchroniser
+       gate (design note L9; three earlier schemes in L8, review S-1 to
+       S-8, C-1 to C-9).
+     - logic/tb_jb_ctrl.sv fails any unmasked short phase and a first
+       phase after an enable (runt, start); benches/blocks/clkgen_whole.sp;
+       tests/faults/logic_sync_bypass.patch
+     - Fixed at the start: shortest CKA / CKB phase after an EN rise
+       11.78 ns or more, no partial pulse (clkgen_whole, tt / ss / ff).
+       At an EN fall jb_clkgen's own EN input still cuts CKA (0.018-0.14
+       ns) while the pump is being disabled (C-2).
 
 Cases of the second reading
 ---------------------------
@@ -448,3 +458,241 @@ was not adopted, so each case below is a condition on the next one.
        architecture's port lists first.
      - none yet
      - Open: scheme not adopted.
+
+Review of the whole-phase clocking, first draft
+-----------------------------------------------
+
+The first draft of design note L9's scheme (en_q cleared by EN alone, no
+delay on EN, no hold to the end of a phase) was given, with the
+specification, the architecture, the review items L1, R15 and R16 and
+jb_clkgen's netlist only, to a reviewer that had no part in it. It worked
+EN edges at five points of the CLK period, EN pulses and gaps of 0.2-30 ns,
+CMP edges, power-up with EN low and high, the flow's timing, power-down and
+the ramp, by hand and with its own runs: ngspice (the kit's cell netlists
+ahead of jb_clkgen, 18 runs at tt, ss and ff, and a bisection of EN against
+the CLK fall for the flop's resolving time), OpenSTA and three stock-flow
+runs, Icarus on the logic bench. The adopted scheme takes its fixes; the
+state column says how.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - State
+   * - C-1
+     - EN rising at five points of the period: first GCLK 12.8-38.0 ns
+       after EN; every GCLK, CKA and CKB phase whole; en_q has 10.9 ns
+       (ss) to 12.0 ns (ff) to settle before the clock gate reads it.
+     - none
+     - None needed.
+     - benches/blocks/clkgen_whole.sp; logic bench (start)
+     - Holds in the adopted scheme (clkgen_whole: shortest phase after an
+       EN rise 11.78 ns, ss).
+   * - C-2
+     - EN falling: jb_clkgen's own EN input cuts CKA or CKB (runts down to
+       0.21 ns, partial pulses up to 0.69 / 0.74 / 0.90 V at tt / ss / ff);
+       jb_ctrl cannot stop jb_clkgen on a whole phase while jb_clkgen takes
+       the pin EN.
+     - medium
+     - State the stop as cut by design (both phases park low and the
+       pump's input opens at that edge), or give jb_clkgen an enable from
+       the logic (the port change that S-8 and attempt 3 met).
+     - clkgen_whole.sp (stop figures)
+     - Recorded: design note L9, datasheet; GCLK itself runs the phase in
+       progress to its end in the adopted scheme.
+   * - C-3
+     - EN gaps of 0.28-1 ns inside a GCLK high phase: jb_ctrl restarts
+       whole, but jb_clkgen follows the pin (CKB pulses of 1.0-5.1 ns).
+     - low
+     - State a minimum EN high and low time of 25 ns.
+     - logic bench (EN pulses and gaps of 0.3-30 ns at 13 phases)
+     - Done: datasheet, pin EN.
+   * - C-4
+     - CMP edges: the and2b adds 0.1-0.34 ns to the loop; GATE setup slack
+       10.9 ns, hold 1.07 ns at ss.
+     - none
+     - None needed.
+     - logic bench; flow
+     - Holds.
+   * - C-5
+     - Power-up with EN high: en_q unknown until the first run_clock fall;
+       GCLK X from 12.5 to 25 ns in Icarus; the reset test had no EN-high
+       case.
+     - low
+     - A reset case with EN high from time 0.
+     - logic/tb_jb_ctrl_reset.sv (second instance, EN high from time 0)
+     - Done: no unknown output on RTL or netlist.
+   * - C-6
+     - Removal check on RESET_B against an EN launched on CLK's fall:
+       -0.369 ns at ss -40 C before layout; the flow's slow hold slack
+       -0.138 ns.
+     - high
+     - Declare EN asynchronous and false-path it into the synchroniser.
+     - flow rows
+     - Done: flow/constraint.sdc; slow hold slack 0.69 ns (flow/run.sh).
+   * - C-7
+     - Power-down: only the and2's CLK pin toggles, about 0.015 uA by the
+       Liberty; the logic draws 9.3 nA against 5.3 nA landed (ngspice, ff
+       125 C).
+     - none
+     - None needed.
+     - row powerdown_125c
+     - Holds (sign-off run).
+   * - C-8
+     - The first GCLK comes 25 ns later at the ramp bench's EN phase; by
+       hand the tt ramp would go from 1.481 to about 1.506 us, past the
+       1.5 us stretch row.
+     - medium
+     - None in the logic.
+     - ramp rows
+     - Ramp at tt 1.485 us (signoff sim ramp, tt, extracted core): CKB
+       stands high meanwhile and charges the even nodes.
+   * - C-9a
+     - Metastability: at ss -40 C the flop resolves with a time constant
+       of about 1.4 ns (0.03 ns at tt and ff); about 1e-9 of asynchronous
+       EN rises would leave en_q unresolved at the clock gate at ss cold.
+     - low
+     - Record it; a second flop would cost another 25 ns.
+     - reviewer's ngspice bisection
+     - Recorded here.
+   * - C-9b
+     - The logic bench counted every EN-cut phase as information, so a
+       synchroniser bypass passed it; the planted fault's context no longer
+       applied.
+     - high
+     - Fail every short phase that EN does not mask, check the first GCLK
+       after an enable, and plant the bypass as a fault.
+     - logic bench (runt, start); tests/faults/logic_sync_bypass.patch
+     - Done: the bypass gives 404 failures, the landed design 616.
+   * - C-9c
+     - The SDC described EN as launched on CLK's fall, the benches drive it
+       asynchronously.
+     - medium
+     - Constrain EN as asynchronous.
+     - flow
+     - Done with C-6.
+   * - C-9d
+     - The flow's routed block is not the simulated netlist: clock-tree
+       synthesis builds a tree on run_clock.
+     - low
+     - Record it.
+     - flow netlist
+     - Recorded (design note L11); the flow also removed the EN delay
+       cell, now kept by flow/dont_touch.tcl.
+
+Review of the whole-phase clocking, adopted scheme
+--------------------------------------------------
+
+The scheme of design note L9 as built (en_q held to the end of the phase by
+clear_b = EN OR run_clock, EN into the run gate through a delay cell) was
+given, with the same documents only, to a second reviewer that had no part
+in it or in the first review. It simulated the scheme's kit cells ahead of
+jb_clkgen at tt, ss -40 C and ff -40 / 125 C (220 runs of EN edges, pulses
+and gaps at five points of the period, sweeps of the residual window,
+power-up ramps, power-down, one alternative), ran OpenSTA and the stock flow,
+and Icarus for power-up and a planted fault.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 24 7 24 18 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+     - State
+   * - B-1
+     - An EN gap of 0.3-12 ns inside a CLK high phase: en_q never sees it,
+       GCLK runs on, and jb_clkgen is re-enabled while GCLK is high: CKA
+       phases of 1.45 ns, and 0.15-0.20 ns (partial, 0.7-0.9 V) when EN
+       comes back 0.3 ns before the CLK fall.
+     - medium
+     - RESET_B = EN (the first draft, which cuts GCLK at EN's fall and
+       restarts whole), or an enable of jb_clkgen from the logic (a port
+       change), or a stated minimum EN low and high time of two CLK
+       periods.
+     - logic bench (EN gaps, GCLK whole); none at jb_clkgen for gaps
+       under the stated minimum
+     - Stated: EN high and low for at least 50 ns (datasheet, pin EN). The
+       first draft cuts GCLK at every stop, which the logic bench's runt
+       check fails, and jb_clkgen cuts CKA at EN's fall either way.
+   * - B-2
+     - EN falling 0.3 ns (tt, ff) to 0.7 ns (ss) before a CLK rise: a GCLK
+       runt of 0.07-0.41 ns or a whole phase while EN is low; CKA and CKB
+       stay quiet unless EN rises again within it.
+     - low
+     - The stated minimum EN low time.
+     - logic bench (counted as masked)
+     - Stated with B-1.
+   * - B-3
+     - Removal on RESET_B with EN launched on CLK's fall: -0.18 ns at ss
+       -40 C before layout; the flow added a dlygate4sd3_1 to mend it.
+     - medium
+     - EN asynchronous: false path.
+     - flow rows
+     - Done (flow/constraint.sdc): hold slack 0.69 / 0.81 ns slow / fast,
+       no cell added for it.
+   * - B-4
+     - The flow edits the circuit: a clock tree on run_clock (six clkbuf_8,
+       a bufinv_8), which the benches do not simulate; dlygate4sd3_1 stops
+       ngspice at ss.
+     - medium
+     - Freeze the netlist, or simulate the routed one.
+     - flow netlist
+     - Partly: the delay cell is kept (flow/dont_touch.tcl), no dlygate is
+       used (design note L10); the clock tree stands, static while EN is
+       low; the routed netlist is not simulated.
+   * - B-5
+     - OpenSTA breaks the loop en_q - run - run_clock at the run gate, so
+       en_q's gating path is untimed.
+     - low
+     - By hand: en_q settles 1.3 ns after a CLK fall at ss, against
+       12.5 ns.
+     - none
+     - Recorded here.
+   * - B-6
+     - Start latency: 12.5-38 ns, not 12.5-37.5; en_q can be clocked by a
+       run_clock runt of 0.10-0.15 ns; every start phase whole; 11.7-12.3
+       ns to resolve.
+     - low
+     - Correct the text.
+     - clkgen_whole.sp
+     - Done (design note L9).
+   * - B-7
+     - EN pulses of 1-5 ns become CKB pulses of their width through
+       jb_clkgen's own EN; a stop cuts CKA.
+     - low
+     - Outside jb_ctrl; the stated minimum EN time.
+     - clkgen_whole.sp (stop figures)
+     - Stated with B-1.
+   * - B-8
+     - Power-up: with EN = 0 GCLK bumps to at most 0.49 V while VDD is
+       0.6-0.9 V, CKA and CKB stay below 16 mV; with EN = 1 jb_clkgen
+       gives 1.4-11 ns phases during the supply ramp.
+     - low
+     - State that EN is low until VDD is valid and one CLK cycle has run.
+     - reset test (EN low, and EN high from time 0)
+     - Stated (datasheet, pin EN).
+   * - B-9
+     - Power-down: 14.5 nA for jb_ctrl at ff 125 C (87.9 nA as routed);
+       but a clear taking CLK instead of run_clock draws 0.52 uA and shows
+       at no output.
+     - low
+     - Count internal toggles while EN is low.
+     - logic bench (idle); tests/faults/logic_clear_on_clk.patch
+     - Done: the fault gives 1950 failures; the design none.
+   * - B-10
+     - Races of clear_b against the sampling edge: harmless (D = 0 is the
+       reset value); for an EN pulse ending in a high phase D leads the
+       clock edge by 0.75 / 0.3 / 0.2 ns at ss / tt / ff; CMP falling 2 ns
+       after EN gives no GCLK.
+     - low
+     - None needed.
+     - logic bench
+     - Holds.

@@ -31,5 +31,8 @@ export PLACE_DENSITY = 0.30
 # (clkdlybuf4s15) that it otherwise picks, which would add 0.4 ns to GCLK.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
+# jb_ctrl's delay cell on EN is a buffer to the flow; keep it (flow/dont_touch.tcl).
+export POST_SYNTH_TCL = $(JB_ROOT)/flow/dont_touch.tcl
+
 # The only seed of the flow, fixed.
 export OR_SEED = 1

@@ -2,12 +2,17 @@
 # flow/sta.tcl on the routed layout. Units: ns and pF (the kit's Liberty).
 #
 # Paths of this block:
-#   CLK -> and2 (with EN) -> dlclkp CLK -> GCLK   the clock itself (to jb_clkgen)
-#   EN  -> and2                                  gates the clock (no register behind it:
-#                                                no inferred gating check, see below)
-#   CMP -> clkinv -> dlclkp GATE                 the kit's clock gate: setup and hold
-#                                                against the rising edge at its CLK pin
-#   EN  -> clkinv -> DIS, EN -> buf -> CEN       static controls, timed from EN
+#   CLK -> and2 (run clock) -> dlclkp CLK -> GCLK  the clock itself (to jb_clkgen);
+#                          -> dfrtn CLK_N         the synchroniser's clock
+#   EN  -> dfrtn D, and via or2 its RESET_B        asynchronous: false paths
+#   EN  -> clkdlybuf4s15 -> or2 -> and2            gates the run clock;
+#                                                 asynchronous: false path
+#   en_q -> or2 -> and2                            clock-gating check (en_q
+#                                                 changes only at a CLK fall)
+#   en_q -> and2b <- CMP; and2b -> dlclkp GATE     the kit's clock gate: setup
+#                                                 and hold against the rising
+#                                                 edge at its CLK pin
+#   EN  -> clkinv -> DIS, EN -> buf -> CEN          static controls, timed from EN
 
 current_design jb_ctrl
 
@@ -28,14 +33,16 @@ set_load 0.010 [all_outputs]
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
-# EN gates the clock in a plain AND and is meant to change while CLK is low,
-# so it is launched on the falling edge. OpenSTA infers a clock-gating check
-# on an AND only where the gated clock reaches a register downstream; here it
-# leaves the block at GCLK, so no check is inferred on the and2 and EN is timed
-# by its paths to DIS and CEN only. A pulse cut by an EN edge is left to the
-# logic bench (logic/tb_jb_ctrl.sv), which counts it.
+# EN is asynchronous to CLK. Its input delay (launched on the falling edge)
+# times only its paths to DIS and CEN, as a budget. Into the synchroniser it
+# is a false path: the flop samples it at each fall of the run clock and has
+# a whole CLK low phase to settle before anything reads en_q, and a change
+# of EN at any phase is the logic bench's case (logic/tb_jb_ctrl.sv: EN edges,
+# pulses and gaps at every phase of CLK), not a timing check.
 set_input_delay -clock CLK -clock_fall -max 5.0 [get_ports EN]
 set_input_delay -clock CLK -clock_fall -min 1.0 [get_ports EN]
+set_false_path -from [get_ports EN] -to [get_pins {u_sync/D u_sync/RESET_B}]
+set_false_path -from [get_ports EN] -through [get_pins u_en_late/X]
 
 # The dlclkp is the kit's integrated clock gate (Liberty:
 # clock_gating_integrated_cell "latch_posedge"): CLK passes through it to GCLK

@@ -31,7 +31,7 @@ done
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 slow_libs=("$lib/sky130_fd_sc_hd__ss_100C_1v60.lib" "$lib/sky130_fd_sc_hd__ss_n40C_1v60.lib")
 fast_libs=("$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib")
-for f in "${slow_libs[@]}" "${fast_libs[@]}" logic/jb_ctrl.sv flow/config.mk flow/constraint.sdc flow/sta.tcl; do
+for f in "${slow_libs[@]}" "${fast_libs[@]}" logic/jb_ctrl.sv flow/config.mk flow/constraint.sdc flow/dont_touch.tcl flow/sta.tcl; do
   [ -r "$f" ] || fail "$f is missing"
 done
 

@@ -5,11 +5,19 @@
 // logic/run_bench.sh compiles and runs both.
 //
 // Checks, each failure counted once where it happens:
-//   en_off    GCLK never toggles while EN = 0
+//   en_off    GCLK makes no edge while EN = 0 later than one CLK period
+//             after EN fell (the stop ends the high phase in progress)
 //   runt      no GCLK high or low phase shorter than half a CLK period, with
-//             CMP changing at every phase of CLK (a phase cut short by an EN
-//             edge is counted apart, as en_cut, and is no failure: EN gates
-//             CLK in a plain AND by design, see logic/jb_ctrl.sv)
+//             CMP and EN changing at every phase of CLK, EN pulses and gaps
+//             of 0.3-30 ns among them; a phase that begins and ends while
+//             EN is 0 is counted apart, as masked: jb_clkgen takes the same
+//             EN in its input gates, so it does not reach CKA or CKB
+//   idle      none of jb_ctrl's internal nets (run, run_clock, clear_b,
+//             en_q, gate) toggles while EN = 0 later than one CLK period
+//             after EN fell: nothing runs on CLK while disabled (R16)
+//   start     no GCLK rise less than half a CLK period after EN rose, where
+//             GCLK had stood low for over a period: the first phase after an
+//             enable is whole (design review L1)
 //   dis_cen   DIS == !EN and CEN == EN at all times (after each change)
 //   stop      GCLK is low one CLK period after CMP rises, and rises no more
 //             while CMP stays 1
@@ -51,7 +59,7 @@ module tb_jb_ctrl;
   always #(T_CLK / 2) CLK = ~CLK;
 
   // ---- failure book-keeping ---------------------------------------------
-  integer failures = 0, en_cut = 0, gclk_rises = 0, cmp_rises = 0;
+  integer failures = 0, en_stop = 0, masked = 0, gclk_rises = 0, cmp_rises = 0;
   task automatic fail(input string check, input string what);
     failures = failures + 1;
     if (failures <= 20) $display("FAIL %s at %0.3f ns: %s", check, $realtime, what);
@@ -59,29 +67,47 @@ module tb_jb_ctrl;
 
   // ---- en_off: no GCLK toggle while EN = 0 --------------------------------
   realtime t_en = 0.0;  // time of the last EN edge
+  realtime t_en_rise = -1.0e9, t_en_fall = -1.0e9;
+  realtime t_gclk = 0.0;  // time of the last GCLK edge
   logic    gclk_q = 1'b0;
-  always @(EN) t_en = $realtime;
+  always @(EN) begin
+    t_en = $realtime;
+    if (EN === 1'b1) t_en_rise = $realtime;
+    if (EN === 1'b0) t_en_fall = $realtime;
+  end
   always @(GCLK) begin
-    // a toggle is 0 -> 1 or 1 -> 0; the fall that EN itself causes in the
-    // same instant is the end of a pulse, not a toggle while disabled
+    // a toggle is 0 -> 1 or 1 -> 0
     if ((GCLK === 1'b0 || GCLK === 1'b1) && (gclk_q === 1'b0 || gclk_q === 1'b1)
-        && GCLK !== gclk_q && EN === 1'b0 && $realtime != t_en)
-      fail("en_off", "GCLK toggled with EN = 0");
+        && GCLK !== gclk_q && EN === 1'b0 && $realtime - t_en_fall > T_CLK + TOL)
+      fail("en_off", "GCLK toggled with EN = 0 over a period after EN fell");
     gclk_q = GCLK;
   end
 
+  // ---- idle: no internal net toggles while disabled ------------------------
+  // hierarchical names of the RTL's nets, kept by Yosys in the netlist view
+  always @(dut.run or dut.run_clock or dut.clear_b or dut.en_q or dut.gate)
+    if (EN === 1'b0 && $realtime - t_en_fall > T_CLK + TOL && $realtime > T_CLK)
+      fail("idle", $sformatf("run %b run_clock %b clear_b %b en_q %b gate %b with EN = 0",
+                             dut.run, dut.run_clock, dut.clear_b, dut.en_q, dut.gate));
+
   // ---- runt: each GCLK phase at least half a CLK period ---------------------
-  realtime t_gclk = 0.0;  // time of the last GCLK edge
   logic    gclk_seen = 1'b0;
   always @(posedge GCLK or negedge GCLK) begin
     if (gclk_seen && $realtime - t_gclk < T_CLK / 2 - TOL) begin
-      if (t_en >= t_gclk) en_cut = en_cut + 1;  // an EN edge cut this phase
+      if (EN === 1'b0 && t_en_fall <= t_gclk) masked = masked + 1;
       else fail("runt", $sformatf("GCLK %s phase of %0.3f ns",
                                   GCLK ? "low" : "high", $realtime - t_gclk));
     end
+    // a high phase that ends with EN low: the stop, counted
+    if (GCLK === 1'b0 && EN === 1'b0) en_stop = en_stop + 1;
     gclk_seen = 1'b1;
+    if (GCLK === 1'b1) begin
+      gclk_rises = gclk_rises + 1;
+      // a start: the first rise after GCLK stood low for over a period
+      if ($realtime - t_gclk > T_CLK + TOL && $realtime - t_en_rise < T_CLK / 2 - TOL)
+        fail("start", $sformatf("GCLK rose %0.3f ns after EN", $realtime - t_en_rise));
+    end
     t_gclk = $realtime;
-    if (GCLK === 1'b1) gclk_rises = gclk_rises + 1;
   end
 
   // ---- dis_cen: DIS == !EN, CEN == EN -------------------------------------
@@ -152,6 +178,8 @@ module tb_jb_ctrl;
     phase[51] = 24.99;
   end
 
+  real pulse_ns[5] = '{0.3, 1.0, 5.0, 13.0, 30.0};
+
   task automatic at_phase(input real ph);
     @(posedge CLK);
     #(ph);
@@ -159,6 +187,18 @@ module tb_jb_ctrl;
 
   task automatic cycles(input integer n);
     repeat (n) @(posedge CLK);
+  endtask
+
+  // EN set to level for width ns at every fourth phase, then back for three
+  // cycles: pulses from a disabled state (level 1) or gaps in a running one
+  task automatic en_glitches(input logic level, input real width);
+    for (int i = 0; i < NPH; i += 4) begin
+      at_phase(phase[i]);
+      EN = level;
+      #(width);
+      EN = ~level;
+      cycles(3);
+    end
   endtask
 
   // closed loop, called as EN rises: the ramp to the first trip (within
@@ -240,12 +280,24 @@ module tb_jb_ctrl;
     cmp_force = 1'b0;
     cycles(2);
 
-    // EN edges at every phase with CMP = 0 (phases that EN cuts are en_cut)
+    // EN edges at every phase with CMP = 0
     for (int i = 0; i < NPH; i++) begin
       at_phase(phase[i]);
       EN = 1'b1;
       cycles(2);
       at_phase(phase[(i + 29) % NPH]);
+      EN = 1'b0;
+      cycles(2);
+    end
+
+    // EN pulses, then EN gaps in a running clock, of 0.3-30 ns at every
+    // fourth phase, CMP = 0
+    for (int w = 0; w < 5; w++) begin
+      en_glitches(1'b1, pulse_ns[w]);
+      EN = 1'b1;
+      cycles(3);
+      en_glitches(1'b0, pulse_ns[w]);
+      at_phase(18.0);
       EN = 1'b0;
       cycles(2);
     end
@@ -260,8 +312,8 @@ module tb_jb_ctrl;
     EN = 1'b0;
     cycles(4);
 
-    $display("logic: %0d GCLK pulses, %0d CMP rises, %0d phases cut by EN edges (not failures)",
-             gclk_rises, cmp_rises, en_cut);
+    $display("logic: %0d GCLK pulses, %0d CMP rises, %0d high phases ended with EN low (the stop), %0d short phases with EN low throughout (masked)",
+             gclk_rises, cmp_rises, en_stop, masked);
     $display("failures = %0d", failures);
     $finish;
   end

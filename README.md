@@ -45,34 +45,36 @@ drawn. Corners (signoff/javboost.limits.toml): tt 1.8 V 27 C; ss 1.62 V
 
 | Row (bench.figure) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.481 | 6.471 | 6.497 | met (main_tt, main_all) |
-| Mean less 3 sigma of offset, mismatch and noise (model.vout_low_3sigma_v) | >= 6.3 V | 6.442 | 6.432 | 6.458 | met |
-| Mean plus 3 sigma (model.vout_high_3sigma_v) | <= 6.7 V | 6.520 | 6.511 | 6.537 | met |
-| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 96.4 | 69.4 | 144.6 | met |
-| Supply current at 10 uA (regulate.idd_ua) | <= 450 uA | 178.3 | | | met at tt, the row's corner |
-| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.481 | 2.759 | 1.059 | met, extracted core |
-| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.475 | 2.756 | 1.071 | met |
+| Mean output at 10 uA (regulate.vout_mean_v) | 6.3-6.7 V | 6.479 | 6.471 | 6.498 | met (main_tt, main_all) |
+| Mean less 3 sigma of offset, mismatch and noise (model.vout_low_3sigma_v) | >= 6.3 V | 6.440 | 6.431 | 6.458 | met |
+| Mean plus 3 sigma (model.vout_high_3sigma_v) | <= 6.7 V | 6.518 | 6.510 | 6.537 | met |
+| Ripple at 10 uA, p-p (regulate.ripple_mv) | <= 400 mV | 93.0 | 68.0 | 148.6 | met |
+| Supply current at 10 uA (regulate.idd_ua) | <= 450 uA | 177.0 | | | met at tt, the row's corner |
+| First 6.3 V crossing (ramp.t_cross_us) | <= 3 us | 1.485 | 2.785 | 1.082 | met, extracted core |
+| Crossing after a 1 us disable (restart.t_cross_us) | <= 3 us | 1.475 | 2.774 | 1.074 | met |
 | Mean output at 20 uA (load20.vout_mean_v) | >= 6.3 V | | 6.465 (-40 C), 6.463 (125 C) | | met |
 | Below 0.5 V after disable (disable.t_below_0v5_us) | <= 2 us | 0.180 | 0.238 | 0.159 | met |
-| Power-down current, 125 C (powerdown.idd_ua) | <= 2 uA | 0.029 | 0.018 | 0.128 | met |
+| Power-down current, 125 C (powerdown.idd_ua) | <= 2 uA | 0.028 | 0.014 | 0.139 | met |
 | Worst device or MIM voltage over rating (stress.device_ratio) | <= 1 | | | 0.818 | met (restart_device_rating) |
-| Worst share of rating (stress.rating_ratio) | <= 1 | | | 3.65 | **not met**: well junctions forward |
-| Worst well or body junction forward bias (stress.well_fwd_v) | <= 0.3 V | 1.190 | 1.190 | 1.094 | **not met**, out of reach after three attempts (design note W1) |
-| Model ramp against transistors (model.ramp_error_pct) | <= 10 % | 2.1 | >= 84.8 | 1.0 | **not met at ss**: the model stays below 6.3 V (design note M3) |
+| Worst share of rating (stress.rating_ratio) | <= 1 | | | 3.88 | **not met**: well junctions forward |
+| Worst well or body junction forward bias (stress.well_fwd_v) | <= 0.3 V | 1.251 | 1.257 | 1.164 | **not met**, out of reach after three attempts (design note W1) |
+| Model ramp against transistors (model.ramp_error_pct) | <= 10 % | 2.3 | >= 83.2 | 3.1 | **not met at ss**: the model stays below 6.3 V (design note M3) |
 | Comparator offset, mean -+ 3 sigma of 30 samples (comparator_offset.offset_mv) | +-6 mV | -4.64 / +5.35 | -4.46 / +5.84 | -5.40 / +4.97 | met |
 | Divider ratio error at 0.65 V, mean -+ 3 sigma of 30 samples (divider_ratio.ratio_err_pct) | +-0.5 % | -0.41 / +0.45 | | | met (tt, the row's corner) |
 | Logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | | | met (Icarus, RTL and netlist) |
-| Stock flow of jb_ctrl: violations; slack slow/fast setup, hold (5 % derate) | 0; >= 0 ns | 0; 4.81 / 5.20, 1.02 / 0.93 | | | met (OpenROAD, sky130hd) |
-| Stretch: efficiency at 20 uA (load20.efficiency_pct) | >= 25 % | 26.6 | | | met (gates nothing) |
-| Stretch: crossing at tt (ramp.t_cross_us) | <= 1.5 us | 1.481 | | | met, extracted core (gates nothing) |
+| Stock flow of jb_ctrl: violations; slack slow/fast setup, hold (5 % derate) | 0; >= 0 ns | 0; 4.76 / 5.20, 0.69 / 0.81 | | | met (OpenROAD, sky130hd) |
+| Stretch: efficiency at 20 uA (load20.efficiency_pct) | >= 25 % | 26.3 | | | met (gates nothing) |
+| Stretch: crossing at tt (ramp.t_cross_us) | <= 1.5 us | 1.485 | | | met, extracted core (gates nothing) |
 
-Four planted faults, each a patch under tests/faults/ that says it is a
+Six planted faults, each a patch under tests/faults/ that says it is a
 deliberate test bug, are caught in the same runs: the pump's input switch
 gated by EN instead of its inverse, in netlist and layout
 (powerdown_125c), a divider tap moved one unit up the string
-(divider_ratio_3sigma), the clock gate replaced by an AND in jb_ctrl
-(logic_bench), and three stacked pump capacitor arrays left without their
-metal4 exit in the layout (jb_pump.toml's pump_ramp_tcross).
+(divider_ratio_3sigma), three in jb_ctrl (logic_bench: the clock gate
+replaced by an AND, the synchroniser bypassed so that EN reaches the clock
+gate directly, the synchroniser's clear taken from CLK), and three stacked
+pump capacitor arrays left without their metal4 exit in the layout
+(jb_pump.toml's pump_ramp_tcross).
 
 The drawn pump (signoff/jb_pump.toml, its own run in CI) has zero DRC
 errors in KLayout's and Magic's decks, matches its schematic in LVS, and

@@ -20,7 +20,7 @@ parameters fitted to block runs at the same corner (the model bench, or
 |---|---|---|---|
 | VDD, VSS | supply | 1.62-1.98 V | core supply and ground |
 | CLK | in | VDD logic | 40 MHz, 50 %, running whenever VDD is up |
-| EN | in | VDD logic | 1: pump and regulate; 0: discharge VOUT, power down |
+| EN | in | VDD logic | 1: pump and regulate; 0: discharge VOUT, power down. Asynchronous to CLK; high and low for at least 50 ns each (two CLK periods), since jb_clkgen takes EN directly and a shorter pulse or gap reaches CKA and CKB (review C-3, B-1); low until VDD is valid and one CLK cycle has run (B-8) |
 | VREF | in | 1.2 V | comparator reference (gate input) |
 | IBIAS | in | 2 uA | bias current into an NMOS diode; the comparator's only bias |
 | VOUT | out | 0-6.7 V | program voltage; 20 pF + 10 uA (20 uA stated) |
@@ -35,19 +35,19 @@ Crossings of these (doc/crossings.md) were run outside CI.
 
 | Parameter | Condition (bench) | tt | ss | ff | Limit |
 |---|---|---|---|---|---|
-| Mean VOUT in regulation | 10 uA (regulate) | 6.481 V | 6.471 V | 6.497 V | 6.3-6.7 V |
-| Mean VOUT less / plus 3 sigma of offset, mismatch and noise | 10 uA (model) | 6.442 / 6.520 V | 6.432 / 6.511 V | 6.458 / 6.537 V | 6.3 / 6.7 V |
-| Ripple, peak to peak | 10 uA (regulate) | 96 mV | 69 mV | 145 mV | <= 400 mV |
-| Supply current | 10 uA (regulate; ss, ff from the model bench's regulate run) | 178 uA | 224 uA | 166 uA | <= 450 uA (tt) |
-| First 6.3 V crossing | from EN (ramp) | 1.481 us | 2.759 us | 1.059 us | <= 3 us; 1.5 us at tt (stretch) |
-| Crossing after a 1 us disable | (restart) | 1.475 us | 2.756 us | 1.071 us | <= 3 us |
+| Mean VOUT in regulation | 10 uA (regulate) | 6.479 V | 6.471 V | 6.498 V | 6.3-6.7 V |
+| Mean VOUT less / plus 3 sigma of offset, mismatch and noise | 10 uA (model) | 6.440 / 6.518 V | 6.431 / 6.510 V | 6.458 / 6.537 V | 6.3 / 6.7 V |
+| Ripple, peak to peak | 10 uA (regulate) | 93 mV | 68 mV | 149 mV | <= 400 mV |
+| Supply current | 10 uA (regulate; ss, ff from the model bench's regulate run) | 177 uA | 223 uA | 167 uA | <= 450 uA (tt) |
+| First 6.3 V crossing | from EN (ramp) | 1.485 us | 2.785 us | 1.082 us | <= 3 us; 1.5 us at tt (stretch) |
+| Crossing after a 1 us disable | (restart) | 1.475 us | 2.774 us | 1.074 us | <= 3 us |
 | Mean VOUT at 20 uA | ss at -40 / 125 C (load20) | | 6.465 / 6.463 V | | >= 6.3 V |
-| Efficiency at 20 uA | (load20) | 26.6 % | | | >= 25 % (stretch) |
+| Efficiency at 20 uA | (load20) | 26.3 % | | | >= 25 % (stretch) |
 | VOUT below 0.5 V after disable | (disable) | 0.180 us | 0.238 us | 0.159 us | <= 2 us |
-| Power-down supply current | 125 C, clock running (powerdown) | 0.029 uA | 0.018 uA | 0.128 uA | <= 2 uA |
+| Power-down supply current | 125 C, clock running (powerdown) | 0.028 uA | 0.014 uA | 0.139 uA | <= 2 uA |
 | Worst device or MIM voltage / rating | regulation, disable, re-enable (stress) | | | 0.82 | <= 1 |
-| Worst well-junction forward bias | ramp, regulation, disable, restart (stress) | 1.19 V | 1.19 V | 1.09 V | <= 0.3 V (not met) |
-| Worst share of rating, junctions included | (stress) | | | 3.65 | <= 1 (not met) |
+| Worst well-junction forward bias | ramp, regulation, disable, restart (stress) | 1.25 V | 1.26 V | 1.16 V | <= 0.3 V (not met) |
+| Worst share of rating, junctions included | (stress) | | | 3.88 | <= 1 (not met) |
 
 The well-junction rows are not met: the wells forward at the clock edges
 and at every start (design note W1, review R10-R13, W-1 to W-8; three
@@ -80,8 +80,8 @@ quadrature and referred to VOUT.
 | Divider ratio, 1 sigma | 0.143 % | 0.143 % | 0.143 % |
 | Noise at FB, rms (estimate) | 100 uV | 92 uV | 112 uV |
 | 3 sigma at VOUT, all three | 38.9 mV | 39.5 mV | 39.7 mV |
-| Transistors' mean (regulate run) | 6.481 V | 6.471 V | 6.497 V |
-| Mean less / plus 3 sigma | 6.442 / 6.520 V | 6.432 / 6.511 V | 6.458 / 6.537 V |
+| Transistors' mean (regulate run) | 6.479 V | 6.471 V | 6.498 V |
+| Mean less / plus 3 sigma | 6.440 / 6.518 V | 6.431 / 6.510 V | 6.458 / 6.537 V |
 
 Noise is an estimate, not a transient result: the comparator's
 input-referred noise from .noise on its block bench (comparator_noise.sp:
@@ -104,11 +104,11 @@ stage unloaded at tt / ss / ff).
 
 | Figure (model bench) | tt | ss | ff |
 |---|---|---|---|
-| Ramp to 6.3 V, model / transistors | 1.450 / 1.481 us | none within 5.1 us / 2.759 us | 1.048 / 1.059 us |
-| Ramp error (row model_ramp_agree, <= 10 %) | 2.1 % | >= 85 % (not met) | 1.0 % |
-| Mean VOUT, model / transistors | 6.521 / 6.481 V | - / 6.471 V | 6.573 / 6.497 V |
-| Ripple, model / transistors | 135 / 96 mV | - / 69 mV | 243 / 145 mV |
-| Supply current, model / transistors | 149 / 178 uA | - / 224 uA | 143 / 166 uA |
+| Ramp to 6.3 V, model / transistors | 1.450 / 1.485 us | none within 5.1 us / 2.785 us | 1.048 / 1.082 us |
+| Ramp error (row model_ramp_agree, <= 10 %) | 2.3 % | >= 83 % (not met) | 3.1 % |
+| Mean VOUT, model / transistors | 6.521 / 6.479 V | - / 6.471 V | 6.573 / 6.498 V |
+| Ripple, model / transistors | 135 / 93 mV | - / 68 mV | 243 / 149 mV |
+| Supply current, model / transistors | 149 / 177 uA | - / 223 uA | 143 / 167 uA |
 | Drawn pump at 0.5 us, model / transistors (pump_start) | 2.83 / 2.71 V | 1.93 / 1.51 V | 3.63 / 3.66 V |
 
 At ss the model levels off near 6.0 V and never crosses 6.3 V: its switches
@@ -127,9 +127,13 @@ transistors):
 
 No block is self-biased. The comparator's only bias is IBIAS, a current
 into an NMOS diode that CEN passes to its gate line; jb_clkgen and jb_ctrl
-are logic; the divider is passive; the pump starts from EN through its VIN
+are logic, and jb_ctrl's one flop is cleared while EN is low, so no
+power-up state outlives EN = 0 (its reset test, with EN low and with EN high
+from time 0); the divider is passive; the pump starts from EN through its VIN
 switch and its start-up diodes, which carry the first 0.5 us before the
-switches' gates have drive. EN low discharges VOUT and leaves no path from
+switches' gates have drive. jb_ctrl samples EN at a CLK fall and lets the
+first GCLK phase start, whole, at a CLK rise 12.5-38 ns after EN by EN's
+phase (design note L9); CKB stands high from EN until then. EN low discharges VOUT and leaves no path from
 VDD through the pump.
 
 ## Blocks (block benches, schematic)
@@ -149,8 +153,9 @@ after it; the other rows are of blocks it does not touch).
 | pump: worst MIM voltage up to VOUT = 6.7 V (pump_ramp) | 4.02 V | 3.97 V | 3.95 V | <= 5.0 V |
 | clkgen: dead time, rise / fall (clkgen) | 0.39 / 0.39 ns | 0.64 / 0.64 ns | 0.35 / 0.35 ns | 0.2-1 ns |
 | clkgen: driver edge 10-90 %, slower edge (clkgen) | 0.70 ns | 0.77 ns | 0.81 ns | <= 1 ns at ss |
-| clkgen: shortest CKA pulse after an EN-cut GCLK phase (clkgen_runt) | 0.055 ns | 0.058 ns | 0.094 ns | none shorter than the dead time (not met, L1) |
-| clkgen: highest partial pulse, not reaching VDD/2 (clkgen_runt) | 0.89 V | 0.76 V | 0.90 V | none (not met, L1) |
+| clkgen behind jb_ctrl: shortest CKA / CKB phase after an EN rise (clkgen_whole) | 12.06 / 12.16 ns | 11.78 / 11.94 ns | 12.08 / 12.22 ns | no phase shorter than the dead time (L1) |
+| clkgen behind jb_ctrl: partial pulses after an EN rise (clkgen_whole) | none | none | none | none (L1) |
+| clkgen behind jb_ctrl: shortest CKA phase at an EN fall, cut by jb_clkgen's own EN input (clkgen_whole) | 0.049 ns | 0.14 ns | 0.018 ns | none stated: the pump is being disabled at that edge (design note L9) |
 | clkgen: power-down current, GCLK toggling (clkgen_pd) | 0.0014 uA | 0.0014 uA | 0.065 uA | <= 0.8 uA at ff 125 C |
 | output: diode drop at 20 uA (output) | 0.75 V | 0.81 V | 0.62 V | |
 | output: discharge 6.7 V to 0.5 V, 20 pF + 5 pF at N5 (output) | 0.22 us | 0.29 us | 0.19 us | <= 1 us at ss |
@@ -193,11 +198,13 @@ signoff/jb_pump.toml`). The other blocks are not drawn.
 
 ## Not run or not met
 
-- Well and body junctions forward by up to 1.19 V against 0.3 V (rows
+- Well and body junctions forward by up to 1.26 V against 0.3 V (rows
   well_forward, rating_ff): out of reach after three recorded attempts.
 - model_ramp_agree at ss: the model does not cross 6.3 V.
-- GCLK phases cut by EN edges (review L1): three schemes built, none
-  adopted (design note L8); the short CKA pulses above stand.
+- At an EN fall jb_clkgen's own EN input still cuts the CKA phase in
+  progress (0.018-0.14 ns, partial pulses up to 0.80 V, clkgen_whole), at
+  the edge where the pump's input switch opens; GCLK itself now starts and
+  stops on whole phases (design note L9, review L1).
 - jb_clkgen, jb_output, jb_divider and jb_comparator are not drawn; every
   whole-IP figure has them as schematics with estimated wire loads.
 - The crossings (doc/crossings.md) were run before the drawn core and the

@@ -579,3 +579,62 @@ bench and flow, but a power-up state with its hold latch high fires a clock
 phase with EN low, which only an initial condition in the benches holds
 off, and its new ports were not reviewed or run through the other benches:
 not adopted.
+
+**L9. Attempt 4, adopted: a synchroniser behind the run clock, same ports.**
+jb_ctrl keeps its ports and jb_clkgen keeps the pin EN. EN is sampled at
+each fall of run_clock = CLK AND (EN OR en_q) into en_q (dfrtn_1), which the
+kit's clock gate takes as its enable with !CMP; en_q is cleared while EN and
+run_clock are both low (or2 into RESET_B). So GCLK starts at a CLK rise a
+whole low phase after EN was sampled, a high phase in progress when EN falls
+runs to its end, nothing toggles while EN is 0, and EN low clears every
+state at power-up. A first draft cleared en_q with EN alone; its review
+(doc/design_review.rst, C-1 to C-9) and the logic bench showed that an EN gap
+inside a GCLK high phase cut GCLK and restarted it mid-phase, so en_q now
+holds until the run clock falls. When EN falls within about a gate chain
+before a CLK rise the clear races that rise and a short GCLK pulse follows
+with EN already low: jb_clkgen's input NAND takes the same EN, and the logic
+bench counts such phases as masked (6 in its run), not as failures.
+Figures: benches/blocks/clkgen_whole.sp (jb_clkgen behind the synthesised
+jb_ctrl, the EN events of clkgen_runt.sp, tools/blockrun, schematic): at the
+start, shortest CKA / CKB phase 12.06 / 12.16 ns (tt), 11.78 / 11.94 ns (ss),
+12.08 / 12.22 ns (ff), no partial pulse, dead time 0.39 / 0.64 / 0.35 ns as
+in steady state. At the stop jb_clkgen's own EN input still cuts the CKA
+phase in progress (0.049 / 0.14 / 0.018 ns, partial pulses up to 0.75 /
+0.79 / 0.80 V), at the edge where EN opens the pump's VIN switch and turns
+its node pull-downs and DIS on; only an enable of jb_clkgen from the logic
+would remove it, the port change that attempt 3 made and its review
+rejected. EN to the first GCLK rise is 12.5-38 ns by EN's phase against CLK. The
+ramp bench's EN rises 5 ns before a CLK rise, so the first GCLK comes 25 ns
+later than before, with CKB standing high from EN meanwhile (jb_clkgen
+parks it so): ramp 1.485 / 2.785 / 1.082 us against 1.481 / 2.759 / 1.059 us
+at tt / ss / ff (sign-off run, extracted core). The longer park costs the
+wells: the first CKB fall now comes 30 ns after EN instead of 5 ns, and the
+worst junction, MP1's drain (N1) over NW2 at 131-132 ns, forwards by
+1.251 / 1.257 / 1.164 V against 1.19 / 1.19 / 1.09 V (stress bench, sign-off
+run), rating_ff 3.88 against 3.65 (design review R15: only an enable of
+jb_clkgen from the logic would shorten the park). The second review
+(doc/design_review.rst, B-1 to B-10) found that an EN gap shorter than a CLK
+high phase re-enables jb_clkgen while GCLK is high, a short CKA phase again:
+EN's high and low times are stated as at least two CLK periods (datasheet). Logic
+bench: 0 failures on RTL and netlist, EN pulses and gaps of 0.3-30 ns at 13
+phases added; the landed design fails it (616 failures over the two views: runt
+and start), and so does a synchroniser bypass (tests/faults/
+logic_sync_bypass.patch, 404 failures).
+
+**L10. The kit's dlygate4sd3_1 stops every run at ss -40 C.** Its
+pfet_01v8_hvt of W 0.42 um, L 0.5 um fails BSIM4's parameter check at ss
+-40 C ("Fatal error detected during BSIM4v5 parameter checking", model bin
+46), so clkgen_whole.sp at ss ran no simulation. Fix: clkdlybuf4s15_1 (all
+L 0.15 um, about 0.4 ns) as the EN delay.
+
+**L11. The stock flow removed the delay cell.** remove_buffers took
+u_en_late out, so the routed block was not the simulated netlist and the
+SDC's false path through it named a missing pin (flow/run.sh failed on the
+warning). Fix: a POST_SYNTH_TCL hook (flow/dont_touch.tcl) marks it
+dont_touch. Clock-tree synthesis now also builds a tree on run_clock (six
+clkbuf_8 and a bufinv_8 load), which the Yosys netlist of the benches does
+not hold: it is static while EN is low, and moves GCLK's edges, not their
+widths. Flow: 0 violations; setup slack 4.76 / 5.20 ns, hold 0.69 / 0.81 ns
+(slow / fast; flow/run.sh). A first run with EN timed into the synchroniser
+gave a removal slack of 0.108 ns at ss -40 C; EN is asynchronous, and the SDC
+now false-paths it into the flop and the run gate.
