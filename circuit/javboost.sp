@@ -4,11 +4,10 @@
 * capacitance-only extraction hold them. jb_pw2dn and jb_ps2dn are the kit's
 * diode_pw2dn and diode_ps2dn without rs: the kit's ~1e-11 ohm adds an inner
 * node that stops the transient (design note K1). Their sidewall capacitance
-* is a second diode of its own, jb_pw2dn_sw and jb_ps2dn_sw, with the kit's
-* cjsw, mjsw and php as a bottom term on the perimeter and a negligible
-* current (none at all upset the operating point at ff): ngspice 45 makes the
-* sidewall term negative (-7 pF for 10 fF) once a junction is forward by more
-* than fcs*php, about 0.27 V, which stopped the transient (design note K9).
+* is a diode of its own, jb_pw2dn_sw and jb_ps2dn_sw (the kit's cjsw, mjsw
+* and php on the perimeter, negligible current): ngspice 45 turns the
+* built-in sidewall term negative once a junction is forward by more than
+* fcs*php, about 0.27 V, and the transient stops (design note K9).
 .model jb_pw2dn d level=3 tlevc=1 area=1e12
 + cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
 + cta=0.0016157 ctp=0.0008 tpb=0.0025003 tphp=0.001675

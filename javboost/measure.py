@@ -118,13 +118,13 @@ def vec(raw, *names):
 
 def crossings(t, v, level, rising=True, after=0.0):
     """Times where v crosses level, linearly interpolated."""
+    t = np.asarray(t, dtype=float)
+    d = np.asarray(v, dtype=float) - level
+    a, b = d[:-1], d[1:]
+    hit = ((a < 0) & (b >= 0)) if rising else ((a > 0) & (b <= 0))
     out = []
-    for i in range(1, len(t)):
-        if t[i] < after:
-            continue
-        a, b = v[i - 1] - level, v[i] - level
-        if (rising and a < 0 <= b) or (not rising and a > 0 >= b):
-            out.append(t[i - 1] + (t[i] - t[i - 1]) * (-a) / (b - a) if b != a else t[i])
+    for i in np.nonzero(hit & (t[1:] >= after))[0]:
+        out.append(float(t[i] + (t[i + 1] - t[i]) * (-a[i]) / (b[i] - a[i]) if b[i] != a[i] else t[i + 1]))
     return out
 
 

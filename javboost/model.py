@@ -314,18 +314,10 @@ def run(pump, t_end, enabled=None, state=None, f=FCLK, substeps=SUBSTEPS, trace=
     return np.array(times), np.array(vouts), np.array(pumped), s
 
 
-def first_crossing(t, v, level=VCROSS):
-    above = np.nonzero(v >= level)[0]
-    if len(above) == 0 or above[0] == 0:
-        return None
-    j = above[0]
-    return t[j - 1] + (level - v[j - 1]) * (t[j] - t[j - 1]) / (v[j] - v[j - 1])
-
-
 def ramp_time(pump, t_end=3.1e-6):
     """First crossing of VCROSS after EN, in seconds, or None."""
     t, vout, _, _ = run(pump, t_end)
-    return first_crossing(t, vout)
+    return measure.first_crossing(t, vout, VCROSS)
 
 
 # ---------------------------------------------------------------------------
@@ -478,7 +470,7 @@ def regulate(pump, loop, t_end=REGULATE_T_END, t_settle=2.0e-6, window=1.5e-6):
     never crosses; no mean when fewer than two bursts start in the window."""
     trace = []
     t, vout, pumped, s = run(pump, t_end, enabled=skip_mode(loop), trace=trace)
-    tc = first_crossing(t, vout)
+    tc = measure.first_crossing(t, vout, VCROSS)
     if tc is None:
         return {}
     out = {"t_cross": tc, "trace": np.array(trace)}

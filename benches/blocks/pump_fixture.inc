@@ -1,5 +1,7 @@
-* the pump block benches' stimulus and load, as in pump_ramp.sp: the
-* extracted core renumbers its devices, so these decks probe ports only
+* the pump block benches' stimulus and load (pump_ramp, pump_ramp_drawn,
+* pump_start). EN and GCLK through a gate's output resistance; GCLK starts
+* 10 ns after EN, a fixed stand-in for jb_ctrl's start (12.5-38 ns after EN
+* by EN's phase against CLK, design note L9)
 VDD vdd 0 {vdd}
 Ven eni 0 PWL(0 0 100n 0 100.5n {vdd})
 Ren eni en 200

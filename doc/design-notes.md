@@ -595,13 +595,17 @@ before a CLK rise the clear races that rise and a short GCLK pulse follows
 with EN already low: jb_clkgen's input NAND takes the same EN, and the logic
 bench counts such phases as masked (6 in its run), not as failures.
 Figures: benches/blocks/clkgen_whole.sp (jb_clkgen behind the synthesised
-jb_ctrl, the EN events of clkgen_runt.sp, tools/blockrun, schematic): at the
+jb_ctrl, the EN events of clkgen_events.inc that clkgen_runt.sp shares,
+tools/blockrun, schematic): at the
 start, shortest CKA / CKB phase 12.06 / 12.16 ns (tt), 11.78 / 11.94 ns (ss),
 12.08 / 12.22 ns (ff), no partial pulse, dead time 0.39 / 0.64 / 0.35 ns as
 in steady state. At the stop jb_clkgen's own EN input still cuts the CKA
 phase in progress (0.049 / 0.14 / 0.018 ns, partial pulses up to 0.75 /
 0.79 / 0.80 V), at the edge where EN opens the pump's VIN switch and turns
-its node pull-downs and DIS on; only an enable of jb_clkgen from the logic
+its node pull-downs and DIS on. Behind the first landing's gate
+(clkgen_runt.sp, same split) the shortest CKA phase was 0.156 / 0.058 /
+0.11 ns at the start and 0.055 / 0.103 / 0.094 ns at the stop: the stop is
+no shorter than before. Only an enable of jb_clkgen from the logic
 would remove it, the port change that attempt 3 made and its review
 rejected. EN to the first GCLK rise is 12.5-38 ns by EN's phase against CLK. The
 ramp bench's EN rises 5 ns before a CLK rise, so the first GCLK comes 25 ns
